@@ -1,0 +1,32 @@
+# putsinc
+
+CONFIG = signoff/putsinc.toml
+PYTHON ?= python3
+export PYTHONPATH := $(CURDIR)/python
+
+.PHONY: test sampler signoff tables bench crossings clean
+
+# tests of the reference, the model and every measurement
+test:
+	$(PYTHON) -m pytest -q tests
+
+# whole sampler at the typical corner
+sampler:
+	signoff sim $(CONFIG) sampler --corner tt
+
+# one bench at one corner: make bench BENCH=im3 CORNER=slow
+BENCH ?= sampler
+CORNER ?= tt
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# whole sign-off run
+signoff:
+	signoff run $(CONFIG)
+
+# gm/ID tables, committed as generated files
+tables:
+	$(PYTHON) -m putsinc.gmid
+
+clean:
+	rm -rf build

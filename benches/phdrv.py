@@ -1,0 +1,10 @@
+"""phdrv testbench figures"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
+
+from putsinc import edges  # noqa: E402
+
+edges.main()

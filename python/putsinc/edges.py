@@ -1,0 +1,186 @@
+"""Threshold crossings and steering gate timing"""
+
+import math
+import os
+import sys
+
+
+class MeasureError(Exception):
+    """A record that cannot give the figure"""
+
+
+def read_levels(path, names):
+    """Read 'name = number' lines and return the requested values"""
+    if not os.path.exists(path):
+        raise MeasureError(f"missing file {path}")
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            if not line.strip():
+                continue
+            name, sep, text = line.partition("=")
+            if not sep:
+                raise MeasureError(f"unparsed line in {path}: {line!r}")
+            try:
+                value = float(text)
+            except ValueError:
+                raise MeasureError(f"bad value in {path}: {line!r}") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"non-finite value in {path}: {line!r}")
+            values[name.strip()] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    return {name: values[name] for name in names}
+
+
+def read_wrdata(path, count):
+    """Read an ngspice wrdata file of count vectors on one scale"""
+    if not os.path.exists(path):
+        raise MeasureError(f"missing file {path}")
+    scale = []
+    columns = [[] for _ in range(count)]
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2 * count:
+                raise MeasureError(f"expected {2 * count} columns in {path}: {line!r}")
+            try:
+                numbers = [float(field) for field in fields]
+            except ValueError:
+                raise MeasureError(f"unparsed line in {path}: {line!r}") from None
+            scale.append(numbers[0])
+            for index in range(count):
+                columns[index].append(numbers[2 * index + 1])
+    if len(scale) < 2:
+        raise MeasureError(f"no data in {path}")
+    return scale, columns
+
+
+def crossings(time, values, level, direction):
+    """Interpolated times where values cross level, rising (+1) or falling (-1)"""
+    if direction not in (1, -1):
+        raise ValueError("direction must be +1 or -1")
+    found = []
+    for index in range(1, len(time)):
+        before = values[index - 1] - level
+        after = values[index] - level
+        if direction > 0 and before < 0 <= after or direction < 0 and before > 0 >= after:
+            fraction = before / (before - after)
+            found.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
+    return found
+
+
+def last_pulse(time, values, level):
+    """Rising and falling crossing of the last complete high pulse"""
+    rises = crossings(time, values, level, 1)
+    falls = crossings(time, values, level, -1)
+    for rise in reversed(rises):
+        later = [fall for fall in falls if fall > rise]
+        if later:
+            return rise, later[0]
+    raise MeasureError(f"no complete pulse through {level:.3f} V")
+
+
+def edge_time(time, values, low, high, start, direction):
+    """Time from low to high crossing (or high to low) of the first edge after start"""
+    first_level, second_level = (low, high) if direction > 0 else (high, low)
+    first = [t for t in crossings(time, values, first_level, direction) if t >= start]
+    if not first:
+        raise MeasureError("edge not found")
+    second = [t for t in crossings(time, values, second_level, direction) if t >= first[0]]
+    if not second:
+        raise MeasureError("edge does not finish")
+    return second[0] - first[0]
+
+
+def gate_timing(time, gates, phases, vdd, level):
+    """Overlap, edges and I-to-Q skew of four steering gate lines
+
+    gates and phases hold the gate lines and the bench phases 0 to 3. The
+    switches conduct above level. Phases 0 and 2 steer into I, 1 and 3 into Q.
+    """
+    if len(gates) != 4 or len(phases) != 4:
+        raise ValueError("four gate lines and four phases are needed")
+    if not 0 < level < vdd:
+        raise MeasureError(f"switch level {level} V outside the supply {vdd} V")
+
+    # conduction windows of the switches and of the bench phases
+    windows = [last_pulse(time, gate, level) for gate in gates]
+    references = [last_pulse(time, phase, vdd / 2) for phase in phases]
+
+    # overlap at each hand-over, the next switch's rise nearest the fall
+    overlaps = []
+    for index in range(4):
+        fall = windows[index][1]
+        rises = crossings(time, gates[(index + 1) % 4], level, 1)
+        if not rises:
+            raise MeasureError(f"gate {(index + 1) % 4} never rises")
+        rise = min(rises, key=lambda value: abs(value - fall))
+        overlap = fall - rise
+        if abs(overlap) > 1e-9:
+            raise MeasureError(f"hand-over {index} is {overlap * 1e12:.0f} ps off")
+        overlaps.append(overlap)
+
+    # 10-90 % edges of the measured pulses
+    edges = []
+    for gate, (rise, fall) in zip(gates, windows):
+        margin = 0.5e-9
+        edges.append(edge_time(time, gate, 0.1 * vdd, 0.9 * vdd, rise - margin, 1))
+        edges.append(edge_time(time, gate, 0.1 * vdd, 0.9 * vdd, fall - margin, -1))
+
+    # window centres against the bench phase centres
+    offsets = [(start + stop) / 2 - (ref_start + ref_stop) / 2
+               for (start, stop), (ref_start, ref_stop) in zip(windows, references)]
+    skew = (offsets[1] + offsets[3]) / 2 - (offsets[0] + offsets[2]) / 2
+
+    return {
+        "overlaps": overlaps,
+        "edges": edges,
+        "offsets": offsets,
+        "skew": skew,
+    }
+
+
+def phdrv_figures(folder):
+    """Figures of the phdrv testbench from its run folder"""
+    levels = read_levels(os.path.join(folder, "phdrv_levels.txt"),
+                         ["vdd", "vgnd", "vth_i", "vth_q", "power_mw"])
+    time, columns = read_wrdata(os.path.join(folder, "phdrv_wave.txt"), 8)
+    if abs(levels["vth_i"] - levels["vth_q"]) > 1e-3:
+        raise MeasureError("I and Q switches report different thresholds")
+    level = levels["vgnd"] + levels["vth_i"]
+    timing = gate_timing(time, columns[:4], columns[4:], levels["vdd"], level)
+    return {
+        "switch_level_v": level,
+        "overlap_min_ps": min(timing["overlaps"]) * 1e12,
+        "overlap_max_ps": max(timing["overlaps"]) * 1e12,
+        "edge_ps": max(timing["edges"]) * 1e12,
+        "skew_ps": abs(timing["skew"]) * 1e12,
+        "power_mw": levels["power_mw"],
+    }
+
+
+def print_figures(figures):
+    """Print figures as 'name = number'"""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("phdrv: no run folder (SIGNOFF_DIR unset)")
+    print(f"phdrv: reading {folder}", file=sys.stderr)
+    try:
+        figures = phdrv_figures(folder)
+    except MeasureError as error:
+        sys.exit(f"phdrv: {error}")
+    print_figures(figures)
+
+
+if __name__ == "__main__":
+    main()

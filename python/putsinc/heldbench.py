@@ -1,0 +1,53 @@
+"""Window charges of the rotation-held benches"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from putsinc import records
+from putsinc.samplerbench import boundary_values
+
+OUTPUTS = ("oip", "oqp", "oin", "oqn", "vcmo")
+SWING_LIMIT = 0.36
+
+
+def check_range(columns, start_time, limit=SWING_LIMIT):
+    """Fail when an output leaves vcmo +/- limit from start_time on"""
+    span = columns["time"] >= start_time
+    if not span.any():
+        raise ValueError("the record ends before the measured windows")
+    for name in OUTPUTS[:4]:
+        excursion = np.max(np.abs(columns[name][span] - columns["vcmo"][span]))
+        if excursion > limit:
+            raise ValueError(f"{name} leaves vcmo by {excursion:.3f} V, more than {limit} V")
+
+
+def window_steps(columns, boundaries):
+    """Change of I and Q over each window between consecutive boundaries"""
+    values = boundary_values(columns, np.asarray(boundaries, dtype=float))
+    in_phase = values["oip"] - values["oin"]
+    quadrature = values["oqp"] - values["oqn"]
+    return np.diff(in_phase), np.diff(quadrature)
+
+
+def alias_suppression(columns, tone_on, window):
+    """Wanted window charge over alias window charge, from the second window of each tone"""
+    boundaries = tone_on + window * np.arange(5)
+    check_range(columns, tone_on - window)
+    steps_i, steps_q = window_steps(columns, boundaries)
+    wanted = math.hypot(steps_i[1], steps_q[1])
+    alias = math.hypot(steps_i[3], steps_q[3])
+    if wanted == 0 or alias == 0:
+        raise ValueError("a tone left no charge in its window")
+    return 20 * math.log10(wanted / alias)
+
+
+def main_alias(argv=None):
+    """Post script of the alias bench"""
+    folder = records.run_folder()
+    print(f"alias: reading {folder}", file=sys.stderr, flush=True)
+    params = records.read_params(os.path.join(folder, "run.sp"), ("tone_on", "window"))
+    columns = records.read_columns(os.path.join(folder, "alias.dat"), OUTPUTS)
+    records.print_figure("suppression_db", alias_suppression(columns, params["tone_on"], params["window"]))

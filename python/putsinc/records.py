@@ -1,0 +1,107 @@
+"""Readers for the files that benches write"""
+
+import math
+import os
+
+import numpy as np
+
+
+def run_folder():
+    """Folder of the current signoff run"""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise RuntimeError("SIGNOFF_DIR is not set")
+    return folder
+
+
+def read_columns(path, names):
+    """Read an ngspice wrdata file whose vectors share one time axis
+
+    wrdata writes a time column before every vector, so a file of n vectors has 2n columns.
+    Returns a dict with 'time' and each name.
+    """
+    if not os.path.exists(path):
+        raise FileNotFoundError(f"{path} is missing")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2 * len(names):
+                raise ValueError(f"{path}:{number}: expected {2 * len(names)} columns, got {len(fields)}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise ValueError(f"{path}:{number}: unparsed line {line.strip()!r}") from None
+            if not all(math.isfinite(value) for value in values):
+                raise ValueError(f"{path}:{number}: value that is not finite")
+            rows.append(values)
+    if not rows:
+        raise ValueError(f"{path} holds no data")
+    table = np.array(rows)
+    columns = {"time": table[:, 0]}
+    for index, name in enumerate(names):
+        if not np.allclose(table[:, 2 * index], table[:, 0], rtol=0, atol=1e-15):
+            raise ValueError(f"{path}: column {name} has its own time axis")
+        columns[name] = table[:, 2 * index + 1]
+    return columns
+
+
+def read_figures(path):
+    """Read 'name = value' lines that a deck printed"""
+    figures = {}
+    with open(path) as handle:
+        for line in handle:
+            if "=" not in line:
+                continue
+            name, _, value = line.partition("=")
+            name = name.strip()
+            if not name.isidentifier():
+                continue
+            try:
+                figures[name] = float(value.split()[0])
+            except (ValueError, IndexError):
+                continue
+    return figures
+
+
+def print_figure(name, value, digits=5):
+    """Print one figure in the form signoff reads"""
+    if value is None or not math.isfinite(value):
+        raise ValueError(f"figure {name} is not a finite number: {value}")
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def spice_number(text):
+    """Value of a SPICE number such as 160n, 2.5meg or 1e-9"""
+    lowered = text.strip().lower()
+    for suffix in sorted(SUFFIXES, key=len, reverse=True):
+        if lowered.endswith(suffix):
+            try:
+                return float(lowered[:-len(suffix)]) * SUFFIXES[suffix]
+            except ValueError:
+                break
+    return float(lowered)
+
+
+def read_params(path, names):
+    """Plain numeric .param values of a deck, by name"""
+    if not os.path.exists(path):
+        raise FileNotFoundError(f"{path} is missing")
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            if not line.lower().startswith(".param"):
+                continue
+            for assignment in line.split()[1:]:
+                name, _, value = assignment.partition("=")
+                if name in names and name not in found:
+                    found[name] = spice_number(value)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise KeyError(f"{path} sets no plain .param for {', '.join(missing)}")
+    return found

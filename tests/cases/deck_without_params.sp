@@ -1,0 +1,3 @@
+* deck without the parameters
+.param other=1
+.end

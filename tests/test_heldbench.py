@@ -1,0 +1,70 @@
+"""Rotation-held benches: window charges, range check and the trim bench's record"""
+
+import math
+
+import numpy as np
+import pytest
+
+from putsinc import heldbench, imagetrim, imbalance
+from putsinc.ringmodel import Ring
+
+
+def held_record(charges_by_window, tone_on, window, start_offset=0.0, vcmo=0.6, gain=1 / 29.6e-12):
+    """Outputs that step by the given (I, Q) charges in each window after tone_on"""
+    time = np.arange(0, tone_on + (len(charges_by_window) + 1) * window, 0.25e-9)
+    in_phase = np.zeros(time.size)
+    quadrature = np.zeros(time.size)
+    for index, (charge_i, charge_q) in enumerate(charges_by_window):
+        after = time >= tone_on + (index + 1) * window - 1e-13
+        in_phase[after] += charge_i * gain
+        quadrature[after] += charge_q * gain
+    return {
+        "time": time,
+        "oip": vcmo + start_offset + in_phase / 2, "oin": vcmo + start_offset - in_phase / 2,
+        "oqp": vcmo + quadrature / 2, "oqn": vcmo - quadrature / 2,
+        "vcmo": np.full(time.size, vcmo),
+    }
+
+
+def trim_record(ring, amplitude=0.1, start_offset=0.0):
+    charges = []
+    for phase in imagetrim.PHASES_DEG:
+        charge = ring.held_window(50e6, math.radians(phase))
+        charges += [(charge[0] * amplitude, charge[1] * amplitude)] * imagetrim.WINDOWS_PER_PHASE
+    return held_record(charges, imagetrim.tone_on(), imagetrim.PARAMS["window"], start_offset)
+
+
+def test_trim_record_gives_ring_imbalance():
+    record = trim_record(Ring(q_gain=0.985, rotating=False))
+    ratio, error = imbalance.imbalance(imagetrim.windows_from_record(record))
+    assert ratio == pytest.approx(0.985, rel=1e-6)
+    assert abs(error) < 1e-6
+
+
+def test_large_tone_fails_range_check():
+    # a 300 mV tone walks the outputs past vcmo +/- 0.36 V within the eight windows
+    with pytest.raises(ValueError):
+        imagetrim.windows_from_record(trim_record(Ring(rotating=False), amplitude=0.3 * 4))
+
+
+def test_start_without_ic_fails():
+    # an output railed at the start, as from an operating point without .ic
+    with pytest.raises(ValueError):
+        imagetrim.windows_from_record(trim_record(Ring(rotating=False), start_offset=0.5))
+
+
+def test_alias_suppression_reads_second_windows():
+    window = 160e-9
+    charges = [(9e-12, 9e-12), (1e-12, 1e-12), (5e-12, 0.0), (0.1e-12, 0.0)]
+    record = held_record(charges, 660e-9, window)
+    expected = 20 * math.log10(math.hypot(1, 1) / 0.1)
+    assert heldbench.alias_suppression(record, 660e-9, window) == pytest.approx(expected, abs=1e-6)
+    # the alias charge larger than the wanted one reads negative
+    swapped = held_record([charges[2], charges[3], charges[0], charges[1]], 660e-9, window)
+    assert heldbench.alias_suppression(swapped, 660e-9, window) < 0
+
+
+def test_weight_sources_step_at_boundaries():
+    text = imagetrim.weight_sources()
+    assert text.count("PWL(") == 2
+    assert "Vweight_cos" in text and "Vweight_sin" in text
