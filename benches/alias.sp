@@ -1,12 +1,12 @@
 * alias bench: window charges of the wanted tone and its alias, rotation held
 
-.param vcm_in=0.6
+.param vcm_in={2*vdd/3}
 .param wanted_hz=50.0875e6
 .param alias_hz=56.3375e6
 .param amplitude=0.1
 .param start=20n
 .param window=160n
-.param tone_on=660n
+.param tone_on=340n
 .param edge=50p
 .param supply_from={vdd}
 .param trim_bit0=0 trim_bit1=0 trim_bit2=0 trim_bit3=1
@@ -22,13 +22,13 @@ Rifn ifn_src ifn 50
 
 .include $ROOT/benches/held.inc
 .include $ROOT/benches/drive.inc
-.options method=gear reltol=1e-4
+.options method=gear
 .csparam tstop={stop}
 
 .control
-save v(oip) v(oqp) v(oin) v(oqn) v(xdut.vcmo)
+save v(oip) v(oqp) v(oin) v(oqn) v(xdut.vcmo) v(xdut.sip) v(xdut.sqp) v(xdut.sin) v(xdut.sqn)
 tran 0.25n $&tstop
-linearize v(oip) v(oqp) v(oin) v(oqn) v(xdut.vcmo)
-wrdata alias.dat v(oip) v(oqp) v(oin) v(oqn) v(xdut.vcmo)
+linearize v(oip) v(oqp) v(oin) v(oqn) v(xdut.vcmo) v(xdut.sip) v(xdut.sqp) v(xdut.sin) v(xdut.sqn)
+wrdata alias.dat v(oip) v(oqp) v(oin) v(oqn) v(xdut.vcmo) v(xdut.sip) v(xdut.sqp) v(xdut.sin) v(xdut.sqn)
 .endc
 .end

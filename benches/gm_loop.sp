@@ -3,6 +3,7 @@ gm local loop gain by double injection
 vdd vdd 0 {vdd}
 vss vss 0 0
 iib ib vss 10u
+iibref ibref vss 10u
 vcm cm 0 {2*vdd/3}
 vctl vctl 0 {0.5*vdd}
 rsp cm ifp 50
@@ -10,11 +11,11 @@ rsn cm ifn 50
 
 * transconductor, built from its parts so the loop can be opened at x
 xbias ib vref vbn vbt vdd vss gm_bias
-xsidep ifp outp sensep xp vref ib vbn vbt vctl vdd vss gm_side
-xsiden ifn outn sensen xn vref ib vbn vbt vctl vdd vss gm_side
+xsidep ifp outp sensep xp vref vbn vbt vctl vdd vss gm_side
+xsiden ifn outn sensen xn vref vbn vbt vctl vdd vss gm_side
 
 * the whole block beside it, to show the parts are wired as in gm
-xref ifp ifn refp refn vctl ib vdd vss gm
+xref ifp ifn refp refn vctl ibref vdd vss gm
 xswrp refp vdd sump vss sg13_lv_nmos w=20u l=0.13u ng=4
 xswrn refn vdd sumn vss sg13_lv_nmos w=20u l=0.13u ng=4
 
@@ -31,10 +32,11 @@ vsump sump 0 {vdd/3}
 vsumn sumn 0 {vdd/3}
 
 .control
+* record the operating point of both builds
 op
-echo x_level_p = $&v(xp)
-echo x_level_n = $&v(xn)
-echo x_level_ref = $&v(xref.xp)
+print v(xp) v(xn) v(xref.xp) v(xref.xn) > loop_op.txt
+
+* side p, voltage then current injection
 alter vinjp acmag=1
 ac dec 40 1e5 1e11
 wrdata loop_p_voltage.txt v(xp) v(sensep)
@@ -43,6 +45,8 @@ alter iinjp acmag=1
 ac dec 40 1e5 1e11
 wrdata loop_p_current.txt i(vinjp)
 alter iinjp acmag=0
+
+* side n, voltage then current injection
 alter vinjn acmag=1
 ac dec 40 1e5 1e11
 wrdata loop_n_voltage.txt v(xn) v(sensen)

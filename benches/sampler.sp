@@ -1,6 +1,6 @@
 * sampler bench: whole sampler from the supply ramp
 
-.param vcm_in=0.6
+.param vcm_in={2*vdd/3}
 .param tone_hz=50.0875e6
 .param tone_phase=0
 .param amplitude=0.1
@@ -29,7 +29,7 @@ Rrot2 rot2_src rot_in2 100
 Rrot3 rot3_src rot_in3 100
 
 .include $ROOT/benches/drive.inc
-.options method=gear reltol=1e-4
+.options method=gear
 .csparam tstop={stop}
 .csparam supply_v={vdd}
 

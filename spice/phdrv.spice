@@ -1,17 +1,17 @@
 * phdrv
 
 * Gate driver of one steering line. The second stage pulls down through a
-* long-channel device, so every falling gate edge is late and both switches
+* weak device, so every falling gate edge is late and both switches
 * of a phase transition conduct together for a short time.
 .subckt phdrv_gate in out vdd vss
-xp1 n1 in vdd vdd sg13_lv_pmos w=1u l=0.13u ; min L, small input load
-xn1 n1 in vss vss sg13_lv_nmos w=0.5u l=0.13u ; min L, half the PMOS width
-xp2 n2 n1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; min L, fast rise of n2
-xn2 n2 n1 vss vss sg13_lv_nmos w=0.5u l=0.5u ; long L, slow fall of n2 delays the gate fall
-xp3 n3 n2 vdd vdd sg13_lv_pmos w=5u l=0.13u ; min L, fanout 4 into the last stage
-xn3 n3 n2 vss vss sg13_lv_nmos w=2.5u l=0.13u ; min L
-xp4 out n3 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 ; min L, 10-90 % under 100 ps into 0.2 pF at slow
-xn4 out n3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ; min L
+xp1 n1 in vdd vdd sg13_lv_pmos w=2u l=0.13u ; min L, width for delay matching
+xn1 n1 in vss vss sg13_lv_nmos w=1u l=0.13u ; min L, half the PMOS width
+xp2 n2 n1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; min L, fast rise of n2
+xn2 n2 n1 vss vss sg13_lv_nmos w=1.35u l=0.13u ; min L and weak, slow fall of n2 delays the gate fall by about 50 ps
+xp3 n3 n2 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; min L, load of the delayed node
+xn3 n3 n2 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; min L
+xp4 out n3 vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6 ; min L, short edges keep the overlap flat over corners
+xn4 out n3 vss vss sg13_lv_nmos w=18u l=0.13u ng=3 ; min L
 .ends phdrv_gate
 
 * Static buffer of one trim bit with true and inverted outputs

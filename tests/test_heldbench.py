@@ -23,6 +23,8 @@ def held_record(charges_by_window, tone_on, window, start_offset=0.0, vcmo=0.6, 
         "oip": vcmo + start_offset + in_phase / 2, "oin": vcmo + start_offset - in_phase / 2,
         "oqp": vcmo + quadrature / 2, "oqn": vcmo - quadrature / 2,
         "vcmo": np.full(time.size, vcmo),
+        "sip": np.full(time.size, 0.4), "sqp": np.full(time.size, 0.4),
+        "sin": np.full(time.size, 0.4), "sqn": np.full(time.size, 0.4),
     }
 
 
@@ -62,6 +64,17 @@ def test_alias_suppression_reads_second_windows():
     # the alias charge larger than the wanted one reads negative
     swapped = held_record([charges[2], charges[3], charges[0], charges[1]], 660e-9, window)
     assert heldbench.alias_suppression(swapped, 660e-9, window) < 0
+
+
+def test_charge_read_across_the_capacitor():
+    # a summing node that still holds part of the charge at a boundary is counted
+    window = 160e-9
+    record = held_record([(0, 0), (4e-12, 0), (4e-12, 0)], 660e-9, window)
+    late = record["time"] >= 660e-9 + 2 * window - 1e-13
+    record["oip"] = record["oip"] - 0.001 * late
+    record["sip"] = record["sip"] - 0.001 * late
+    steps_i, _ = heldbench.window_steps(record, 660e-9 + window * np.arange(4))
+    assert steps_i[1] == pytest.approx(steps_i[2], rel=1e-9)
 
 
 def test_weight_sources_step_at_boundaries():

@@ -50,3 +50,37 @@ def test_missing_density_fails(field):
     values[field] = 0.0
     with pytest.raises(ValueError):
         NoiseInputs(temperature_c=85, **values)
+
+
+def deck_log(**overrides):
+    values = {"vctl_v": "0.69", "opamp_out_v": "0.40", "dump_current": "6.8E-08",
+              "rppd_current": "-1.66E-05", "gm_density": "2.9E-08", "opamp_density": "2.7E-08",
+              "rppd_density": "1.09E-08"}
+    values.update(overrides)
+    return "\n".join(f"{name} = {value}" for name, value in values.items() if value is not None)
+
+
+def test_noise_bench_estimate():
+    from putsinc import noisebench
+    result = noisebench.estimate(noisebench.parse(deck_log()), 85)
+    print("noise bench figures:", result)
+    assert result["dump_path_kohm"] == pytest.approx(14.7, abs=0.1)
+    assert result["gm_noise_nv"] == pytest.approx(29.0)
+    assert result["rppd_noise_ratio"] == pytest.approx(1.0, abs=0.02)
+    assert 70 < result["dr_db"] < 73
+
+
+def test_silent_resistor_shows():
+    # an rppd that made no noise would read far below 4kTR
+    from putsinc import noisebench
+    result = noisebench.estimate(noisebench.parse(deck_log(rppd_density="1E-12")), 85)
+    assert result["rppd_noise_ratio"] < 0.01
+
+
+@pytest.mark.parametrize("name", ["gm_density", "dump_current", "opamp_density"])
+def test_noise_deck_output_missing_or_garbled(name):
+    from putsinc import noisebench
+    with pytest.raises(ValueError):
+        noisebench.parse(deck_log(**{name: None}))
+    with pytest.raises(ValueError):
+        noisebench.parse(deck_log(**{name: ""}))

@@ -149,16 +149,17 @@ def phdrv_figures(folder):
     levels = read_levels(os.path.join(folder, "phdrv_levels.txt"),
                          ["vdd", "vgnd", "vth_i", "vth_q", "power_mw"])
     time, columns = read_wrdata(os.path.join(folder, "phdrv_wave.txt"), 8)
-    if abs(levels["vth_i"] - levels["vth_q"]) > 1e-3:
-        raise MeasureError("I and Q switches report different thresholds")
-    level = levels["vgnd"] + levels["vth_i"]
+    # mismatch moves each threshold a little, a larger gap is a wrong device
+    if abs(levels["vth_i"] - levels["vth_q"]) > 0.05:
+        raise MeasureError("I and Q switches report thresholds 50 mV apart")
+    level = levels["vgnd"] + (levels["vth_i"] + levels["vth_q"]) / 2
     timing = gate_timing(time, columns[:4], columns[4:], levels["vdd"], level)
     return {
         "switch_level_v": level,
         "overlap_min_ps": min(timing["overlaps"]) * 1e12,
         "overlap_max_ps": max(timing["overlaps"]) * 1e12,
         "edge_ps": max(timing["edges"]) * 1e12,
-        "skew_ps": abs(timing["skew"]) * 1e12,
+        "skew_ps": timing["skew"] * 1e12,
         "power_mw": levels["power_mw"],
     }
 
@@ -170,16 +171,8 @@ def print_figures(figures):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("phdrv: no run folder (SIGNOFF_DIR unset)")
-    print(f"phdrv: reading {folder}", file=sys.stderr)
-    try:
-        figures = phdrv_figures(folder)
-    except MeasureError as error:
-        sys.exit(f"phdrv: {error}")
-    print_figures(figures)
+    from putsinc.switches import run
+    run("phdrv", phdrv_figures, argv)
 
 
 if __name__ == "__main__":

@@ -9,7 +9,8 @@ import numpy as np
 from putsinc import records
 from putsinc.samplerbench import boundary_values
 
-OUTPUTS = ("oip", "oqp", "oin", "oqn", "vcmo")
+OUTPUTS = ("oip", "oqp", "oin", "oqn", "vcmo", "sip", "sqp", "sin", "sqn")
+SAVED = "v(oip) v(oqp) v(oin) v(oqn) v(xdut.vcmo) v(xdut.sip) v(xdut.sqp) v(xdut.sin) v(xdut.sqn)"
 SWING_LIMIT = 0.36
 
 
@@ -25,10 +26,16 @@ def check_range(columns, start_time, limit=SWING_LIMIT):
 
 
 def window_steps(columns, boundaries):
-    """Change of I and Q over each window between consecutive boundaries"""
+    """Change of I and Q over each window, taken across the feedback capacitors
+
+    The voltage across each CF (output less summing node) holds the window's charge even
+    where the opamp still lags at the boundary, so a tone whose current differs from one
+    boundary to the next reads its charge and not its settling.
+    """
     values = boundary_values(columns, np.asarray(boundaries, dtype=float))
-    in_phase = values["oip"] - values["oin"]
-    quadrature = values["oqp"] - values["oqn"]
+    across = {name: values["o" + name] - values["s" + name] for name in ("ip", "qp", "in", "qn")}
+    in_phase = across["ip"] - across["in"]
+    quadrature = across["qp"] - across["qn"]
     return np.diff(in_phase), np.diff(quadrature)
 
 

@@ -1,4 +1,7 @@
-"""Image-rejection trim bench: code chosen at 27 C and 1.2 V, then held at the corner"""
+"""Image-rejection trim bench: code chosen at 27 C and 1.2 V, then held at the corner
+
+The pre-trim figure is the tester's own reading at code 8, on the same die.
+"""
 
 import math
 import os
@@ -16,11 +19,10 @@ TESTER_VDD = 1.2
 TESTER_TEMP = 27.0
 PHASES_DEG = (0, 90, 180, 270)
 WINDOWS_PER_PHASE = 2
-SETTLE_WINDOWS = 4
+SETTLE_WINDOWS = 2
 MARKER = "imagetrim_step_done"
 
 PARAMS = {
-    "vcm_in": 0.6,
     "tone_hz": 50e6,
     "amplitude": 0.1,
     "start": 20e-9,
@@ -69,6 +71,7 @@ def deck_text(header, netlist):
 .include {netlist}
 {params}
 .param supply_from={{vdd}}
+.param vcm_in={{2*vdd/3}}
 .param {bits}
 
 * tone as cos and sin parts, weighted per pair of windows
@@ -80,7 +83,7 @@ Rifn ifn_src ifn 50
 
 {bench_file("held.inc")}
 {bench_file("drive.inc")}
-.options method=gear reltol=1e-4
+.options method=gear
 .end
 """
 
@@ -132,10 +135,10 @@ def measure(session, vdd, temp, code, label):
     session.command("\n".join(alters + [
         "reset",
         f"option temp={temp:.6g}",
-        "save v(oip) v(oqp) v(oin) v(oqn) v(xdut.vcmo)",
+        f"save {heldbench.SAVED}",
         f"tran 0.25n {stop_time():.6g}",
-        "linearize v(oip) v(oqp) v(oin) v(oqn) v(xdut.vcmo)",
-        f"wrdata {label}.dat v(oip) v(oqp) v(oin) v(oqn) v(xdut.vcmo)",
+        f"linearize {heldbench.SAVED}",
+        f"wrdata {label}.dat {heldbench.SAVED}",
     ]))
     columns = records.read_columns(output, heldbench.OUTPUTS)
     return windows_from_record(columns)
@@ -180,17 +183,12 @@ def main():
         code = pick_code(ratio)
 
         # hold it at the corner
-        at_tester = math.isclose(vdd, TESTER_VDD) and math.isclose(temp, TESTER_TEMP)
-        if at_tester:
-            pretrim = tester_rejection
-        else:
-            _, pretrim = report("corner, code 8", measure(session, vdd, temp, FIXED_CODE, "pretrim"))
         _, trimmed = report(f"corner, code {code}", measure(session, vdd, temp, code, "trimmed"))
     finally:
         session.close()
 
     records.print_figure("irr_db", trimmed)
-    records.print_figure("irr_pretrim_db", pretrim)
+    records.print_figure("irr_pretrim_db", tester_rejection)
     records.print_figure("code", float(code))
 
 

@@ -14,6 +14,8 @@ OUTPUTS = ("oip", "oqp", "oin", "oqn", "vcmo", "ifp", "ifn")
 PARAMS = ("start", "window", "windows", "amplitude", "tone_hz")
 SAMPLE_DELAYS_NS = (0.0, 0.5, 1.0, 2.0)
 STARTUP_TOLERANCE = 0.02
+LINEAR_TOLERANCE = 0.1
+SWING_LIMIT = 0.36
 MIN_WINDOWS = 10
 
 
@@ -46,10 +48,15 @@ def analyse(columns, params, sampler=None):
     settled = lowif.settle_time(time, mean, columns["vcmo"], STARTUP_TOLERANCE)
     figures["startup_ns"] = settled * 1e9
 
-    # windows after start-up
+    # windows once the integrators are linear: mean near vcmo and no output clipped
+    worst = np.max(np.abs(np.column_stack([columns[name] - columns["vcmo"] for name in OUTPUTS[:4]])), axis=1)
+    clipped = (np.abs(mean - columns["vcmo"]) > LINEAR_TOLERANCE) | (worst > SWING_LIMIT)
+    if clipped[-1]:
+        raise ValueError("the record ends with an output outside its linear range")
+    linear = float(time[np.nonzero(clipped)[0][-1] + 1]) if clipped.any() else float(time[0])
     count = int(round(params["windows"]))
     boundaries = start + window * np.arange(1, count + 1)
-    boundaries = boundaries[boundaries >= settled + window]
+    boundaries = boundaries[boundaries >= linear + window]
     boundaries = boundaries[boundaries <= time[-1] - 2.5e-9]
     if boundaries.size < MIN_WINDOWS:
         raise ValueError(f"only {boundaries.size} windows after start-up, need {MIN_WINDOWS}")

@@ -1,0 +1,98 @@
+Design notes
+============
+
+These notes keep the decisions that the netlists cannot show, each design failure met
+while the first cut was built with its cause and fix, and the CPU time of every bench.
+Every figure names the bench and corner that made it. All figures here come from the
+schematic (no block is drawn yet).
+
+Headroom at the slow corner
+---------------------------
+
+The gm/ID tables (``python/putsinc/tables``, made by ``make tables``) give these
+thresholds at the slow corner (ss, -40 C), with the source 0.4 V above the body:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - L (um)
+     - Vth (V)
+   * - sg13_lv_nmos
+     - 0.13
+     - 0.539
+   * - sg13_lv_nmos
+     - 0.5
+     - 0.400
+   * - sg13_lv_pmos
+     - 0.5
+     - 0.501
+
+``vgnd`` is a third of the supply, so it is 0.36 V at 1.08 V. A minimum-length steering
+switch then keeps vdd - vgnd - Vth = 1.08 - 0.36 - 0.54 = 0.18 V, above the 0.15 V that
+the rule asks. At the 0.40 V of the typical supply the same sum would be 0.14 V, so
+``vgnd`` must track the supply and must never be a fixed 0.40 V. ``vgnd`` stays at a third
+of the supply and no move within 0.35 to 0.45 V was needed.
+
+Design failures
+---------------
+
+
+Transconductor
+~~~~~~~~~~~~~~
+
+``gm`` holds its input node ``x`` at two thirds of the supply with an NMOS-pair amplifier,
+which drives a PMOS common-gate device through an NMOS follower. A 16 kohm rppd from the
+supply gives each side 25 uA, and the outputs sink 20 uA fixed plus about 5 uA from ``vctl``.
+The input common mode is two thirds of the supply, and ``x`` sits within -5.4 to +2.2 mV of
+it at the three corners (bench ``im3``), so the rppd carries under 1 uA of DC.
+
+* The amplifier first drove the common-gate gate directly. Two PMOS gate drops and the
+  sink headroom exceed 1.08 V, so the amplifier output went into triode at the slow corner.
+  An NMOS pair with an NMOS follower as level shift fixed it.
+* The amplifier's systematic offset (-14 to -20 mV) sent about 3 uA through the input rppd.
+  The reference tap was raised by 1.4 % to cancel it.
+* A PMOS top current source gave 29.0 nV/sqrt(Hz) at tt and 31.4 at slow, both at 85 C,
+  against 30 planned. An rppd top resistor with a replica bias for the sinks, and twice the
+  amplifier current, brought it to 24.9 and 25.9.
+* Lowering the bias from 25 to 20 uA gained 0.7 dB of noise but moved IM3 from -58.5 to
+  -53.4 dBc, so it was reverted.
+* The first replica bias was 18 mV off at the fast corner because its amplifier left
+  saturation. The replica resistor is now held at a third of the supply by a copy of the
+  fixed sink.
+* Twice the amplifier current cut the local loop's phase margin to 53.8 degrees. The
+  compensation capacitor went from 50 to 180 fF.
+* The ``vctl`` search of the ``im3`` bench lost its values between operating points,
+  because every ``op`` opens a new plot. The ``noise`` bench sweeps ``vctl`` once with
+  ``dc`` and takes the zero crossing instead.
+
+Opamp, CMFB and bias
+~~~~~~~~~~~~~~~~~~~~
+
+The opamp is a PMOS-input folded cascode with a PMOS common-source second stage and
+Miller compensation (1.0 pF with a 2.9 kohm rppd nulling resistor). The CMFB amplifier is
+a five-transistor OTA with a self-cascoded NMOS pair, loaded by an rhigh and 8 pF in series
+so that the loop is proportional-integral with a zero near 110 kHz.
+
+* A telescopic first stage into an NMOS second stage gave 69 dB of gain at tt and 60 dB at
+  fast, because the first-stage output sat at an NMOS Vgs and pushed the cascoded mirror
+  into triode. The folded cascode into a PMOS output stage gives 75.6 to 77.3 dB.
+* The first folded cascode had 127 nV/sqrt(Hz) at 10 kHz and 85 C, mostly from the PMOS
+  mirror. Folded branches of 23 uA and a 24/0.75 um mirror brought it to 83 nV/sqrt(Hz).
+* A longer input pair (1.5 to 2 um) or a slower mirror cut the phase margin to 15 to 50
+  degrees, so the pair stays at 1 um.
+* A single-diode bias for the PMOS cascode left the mirror in triode at slow and the
+  cascode in triode at fast. A self-cascode replica keeps both saturated.
+* With a 3.2 kohm nulling resistor the slow corner had 50 to 57 degrees. 2.9 kohm with
+  Cc = 1.0 pF gives 63.5 degrees.
+* The bench's 100 Mohm rhigh carries about 1.6 pF to its well at each end, so the first
+  1 Gohm rerun moved the margin by 0.48 degree. Each DC path is now two halves with their
+  well on the joint, and the rerun moves it by 0.19 degree.
+* The plain CMFB OTA had a DC gain of about 20 at fast, which left 15 mV of common-mode
+  error and 4.3 us of start-up. Self-cascoding the pair and lengthening the mirror brought
+  this to 6.8 mV and 3.9 us.
+* The bias copies were 11 % high from channel-length modulation. Self-cascoded sinks bring
+  this to 3.6 %.
+
+CPU time
+--------

@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the
+specification and the plan. They worked concrete cases through it and recomputed its
+budgets. A second reading of the plan added four cases on the trim and the noise budget
+(rows 11 to 14). Each row below gives the failing case, its severity, the fix that the
+design carries, and the test or run in this project that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1. A Q-gain trim built as capacitors beside Q's fixed capacitor is cancelled by
+       rotation. With a +1.92 % Q charge error the held bench reads 40.4 dB and picks code
+       12, while the running image gets worse.
+     - serious
+     - The trim acts on the Q window charge. Binary slices of every Q steering switch go to
+       the Q integrator or to a dump node at ``vgnd``, and every I switch carries the same
+       slices hard-wired to code 8.
+     - ``tests/test_ringmodel.py``: ``test_trim_recovers_image_rejection`` (Q errors of
+       -2, -1, +1 and +2 %, running image after trim at least 45 dB) and
+       ``test_held_and_running_agree``. Bench ``imagetrim`` (``irr_db``). The transistor run
+       with a planted Q-phase lengthening of each sign is listed as open in signoff/pending.
+   * - 2. The transconductor noise budget cannot be met with DC in the rppd and a sink under
+       the held node (66.3 to 67.9 dB against 66 dB), and FIR folding was left out.
+     - serious
+     - The input common mode equals the held node's level, so the rppd carries no DC. R is
+       about 6 kohm and every capacitor is doubled (Cu = 0.8 pF). Folding is counted.
+     - Bench ``noise`` (``dr_db``), whose estimate integrates the FIR's whole response.
+       ``tests/test_noisebudget.py``. The rppd noise check is printed by the ``noise`` bench
+       (``rppd_noise_ratio``).
+   * - 3. The rotation-held benches have no usable start. From the operating point the
+       opamps rail, and from the supply ramp a held output leaves its range before the
+       first measured window.
+     - serious
+     - Held benches start from ``.ic`` on the summing nodes and outputs, switch the tone on
+       at a boundary four windows later, use eight windows, and fail when an output leaves
+       vcmo +/- 0.36 V.
+     - ``tests/test_heldbench.py``: ``test_large_tone_fails_range_check`` and
+       ``test_start_without_ic_fails``. Benches ``imagetrim`` and ``alias``.
+   * - 4. The loop benches have no DC operating point, because the feedback is capacitive
+       only.
+     - serious
+     - A bench-only rhigh of at least 100 Mohm from each output to its summing node sets
+       the operating point, which the bench prints and checks.
+     - Benches ``integrator_loop`` and ``cmfb_loop``. The rerun with 1 Gohm is recorded in
+       the design notes.
+   * - 5. Minimum-length rotation switches leave a dead band near 0.54 V at the slow
+       corner, so CR never moves. The gain rows barely notice.
+     - serious
+     - Long-channel transmission gates on both plates. The sampler bench fits the IIR pole,
+       and two rows hold centre and bandwidth within 5 % of the reference at every corner.
+     - Bench ``rotswitch`` (``ron_cr_ns``, row ``rotation_switch``). Rows ``pole_centre``
+       and ``pole_bandwidth``. The planted fault ``rotation_pmos_gate`` swaps a gate of the
+       transmission gate and must fail ``rotation_switch``.
+   * - 6. Identical inverters make the steering switches break before make by 20 to 90 ps,
+       because an NMOS with its source at ``vgnd`` conducts only above vgnd + Vth.
+     - minor
+     - ``phdrv`` delays every falling gate edge for 20 to 80 ps of overlap.
+     - Bench ``phdrv`` (rows ``overlap_min``, ``overlap_max``, ``gate_edge``) at the three
+       corners, measured at the vgnd + Vth crossing.
+   * - 7. Trim capacitors beside every integrator move the pole to 83.9 kHz.
+     - minor
+     - Resolved by row 1. Nothing but CF and CR sits in the feedback.
+     - ``tests/test_netlist.py``: the reference on the capacitors of ``spice/core.spice``
+       gives 87.5 kHz and 160.6 kHz within 5 %. Rows ``pole_centre`` and
+       ``pole_bandwidth``.
+   * - 8. The sample instant was undefined. Rotation moves Z by -0.70 dB and +5 degrees
+       within nanoseconds.
+     - minor
+     - The sample is the value at the window boundary.
+     - Bench ``sampler`` prints ``gain_db`` at the boundary and ``gain_db_0p5ns``,
+       ``gain_db_1ns`` and ``gain_db_2ns`` after it.
+   * - 9. The CPU budget left out the fault runs and had no measured figure.
+     - minor
+     - One microsecond of the whole sampler was timed first, and every bench has
+       ``minutes`` set from its measured time.
+     - The CPU table in the design notes.
+   * - 10. With bcs passives at 1.08 V the output reaches 0.313 V peak, past the planned
+       swing.
+     - minor
+     - Opamp swing budget vcmo +/- 0.36 V at 1.08 V.
+     - Row ``output_swing`` on the sampler bench at every corner. The crossing runs are
+       later work and listed as open.
+   * - 11. Trim with rotation held lets the integrators drift into clipping on a tester,
+       where there is no ``.ic``. Clipped I and Q look balanced and the part keeps code 8.
+     - serious
+     - The production trim must run with rotation on and recover the window charges from
+       the settled I and Q through the known pole. The production procedure is not built
+       yet.
+     - Listed as ``trim_running`` in signoff/pending.
+   * - 12. Opamp offsets drive charge through the dump path and read as a gain error, so
+       the trim creates a real one (34 dB in the worked case).
+     - serious
+     - Each input phase is measured with the tone inverted as well, and half the
+       difference is used.
+     - ``tests/test_ringmodel.py``: ``test_offset_cancelled_by_inverted_tone``. Bench
+       ``imagetrim`` measures 0, 90, 180 and 270 degrees.
+   * - 13. The trim polarity was contradictory, and a reversed trim can still pass the row.
+     - serious
+     - A high bit sends its slice to Q, and I dumps a fixed 7 LSB, so code 0 is -4 %, code 8
+       matches and code 15 is +3.5 %.
+     - Bench ``trimslice`` (rows ``trim_low_end`` and ``trim_high_end``).
+       ``tests/test_ringmodel.py``: ``test_trim_direction``.
+   * - 14. A low-resistance path from a summing node to the dump lets opamp low-frequency
+       noise into the integrator unchopped, which limits the dynamic range to about 64 dB.
+     - serious
+     - The path is at least 10 kohm, and the noise estimate includes the opamp's charge
+       through it.
+     - Bench ``trimslice`` (row ``dump_path``). Bench ``noise`` and
+       ``tests/test_noisebudget.py``: ``test_low_dump_path_dominates``.
