@@ -63,8 +63,8 @@ it at the three corners (bench ``im3``), so the rppd carries under 1 uA of DC.
 * Twice the amplifier current cut the local loop's phase margin to 53.8 degrees. The
   compensation capacitor went from 50 to 180 fF.
 * The ``vctl`` search of the ``im3`` bench lost its values between operating points,
-  because every ``op`` opens a new plot. The ``noise`` bench sweeps ``vctl`` once with
-  ``dc`` and takes the zero crossing instead.
+  because every ``op`` opens a new plot. The search now keeps them in plain variables, and
+  the ``noise`` bench sweeps ``vctl`` once with ``dc`` and takes the zero crossing.
 
 Opamp, CMFB and bias
 ~~~~~~~~~~~~~~~~~~~~
@@ -93,6 +93,44 @@ so that the loop is proportional-integral with a zero near 110 kHz.
   this to 6.8 mV and 3.9 us.
 * The bias copies were 11 % high from channel-length modulation. Self-cascoded sinks bring
   this to 3.6 %.
+
+Switches and drivers
+~~~~~~~~~~~~~~~~~~~~
+
+One LSB of a steering switch is one 0.15 um finger of a phase NMOS (L = 0.25 um) in series
+with a select NMOS (L = 2 um). The long select device sets about 70 kohm per LSB path, so
+the path from a summing node to the dump at code 8 is 12.3 kohm at tt (bench
+``trimslice``). The rotation transmission gates are 8/0.5 um NMOS and 16/0.5 um PMOS, which
+gave the lowest worst-case Ron for their gate area of the lengths 0.25, 0.5, 1 and 2 um.
+
+* A long-channel delay stage in ``phdrv`` gave nearly the same fall delay at every corner,
+  while the gap it must cover runs from 3 ps (fast) to 64 ps (slow). The overlap was 46 ps
+  at slow, 82 at tt and 97 at fast. A minimum-length weak pull-down, whose delay grows at
+  slow as the gap does, and a faster last stage fixed it.
+* The overlap at slow changes steeply with the width of that pull-down (0.3 um gave 131 to
+  261 ps, 1.2 um gave 69 ps and 1.5 um gave 39 ps), so 1.35 um was chosen.
+* The I-to-Q skew at slow had a sigma of 6.1 ps over 8 mismatch samples (worst -11 ps).
+  Doubling the first three stages brought it to 4.0 ps.
+* Inverters of L = 1 um in ``rotdrv`` gave 1.67 ns of break-before-make. L = 0.3 um gives
+  245 to 387 ps over the corners.
+* The ``trimslice`` share at code 15 read 1.0017, because of leakage into the summing
+  nodes. The bench now subtracts a run with no signal current.
+* The ``phdrv`` post script required equal I and Q thresholds, and under mismatch they
+  differ by a few mV. It now uses their mean, within a 50 mV sanity limit.
+
+Whole sampler
+~~~~~~~~~~~~~
+
+* The first ``alias`` run read 31.9 dB at tt against 38.3 dB from the reference. The window
+  step was taken from the output voltages at the boundaries, where the opamp still lags the
+  charge that the last phase delivered (about 2 ns at a 73 MHz unity-gain frequency). For
+  the alias tone that current differs at every boundary, so the lag read as charge. The
+  held benches now take each window's charge across the feedback capacitors (output less
+  summing node), and the same run reads 37.4 dB.
+* One microsecond of the whole sampler took 331 s of CPU at tt with ``reltol=1e-4``. The
+  same 420 ns record took 131 s with ``reltol=1e-4`` and 69 s with the default of 1e-3, and
+  their supply power agreed within 0.06 %. The whole-sampler benches run with the default
+  tolerance and ``method=gear``.
 
 CPU time
 --------

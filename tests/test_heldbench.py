@@ -81,3 +81,17 @@ def test_weight_sources_step_at_boundaries():
     text = imagetrim.weight_sources()
     assert text.count("PWL(") == 2
     assert "Vweight_cos" in text and "Vweight_sin" in text
+
+
+def test_session_runs_and_fails_loudly(tmp_path):
+    # a one-resistor deck: a good step returns, a step that ngspice rejects raises
+    deck = tmp_path / "divider.sp"
+    deck.write_text("* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.end\n")
+    session = imagetrim.Session(str(deck), str(tmp_path))
+    try:
+        output = session.command("op\nprint v(b)")
+        assert "5.000000e-01" in output
+        with pytest.raises(RuntimeError):
+            session.command("print v(nonexistent_node)\nlet broken = ")
+    finally:
+        session.close()

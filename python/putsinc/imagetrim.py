@@ -106,7 +106,9 @@ class Session:
         output = []
         for line in self.process.stdout:
             self.log.write(line)
-            if line.strip().endswith(MARKER):
+            self.log.flush()
+            # the prompt echoes the command itself, so only the bare marker counts
+            if line.strip() == MARKER:
                 break
             output.append(line)
         else:
@@ -182,8 +184,13 @@ def main():
         ratio, tester_rejection = report("tester, code 8", tester)
         code = pick_code(ratio)
 
-        # hold it at the corner
-        _, trimmed = report(f"corner, code {code}", measure(session, vdd, temp, code, "trimmed"))
+        # hold it at the corner; at the tester's own conditions and code the run is the same
+        at_tester = math.isclose(vdd, TESTER_VDD) and math.isclose(temp, TESTER_TEMP)
+        if at_tester and code == FIXED_CODE:
+            print("imagetrim: corner and code equal the tester's, its reading stands", file=sys.stderr)
+            trimmed = tester_rejection
+        else:
+            _, trimmed = report(f"corner, code {code}", measure(session, vdd, temp, code, "trimmed"))
     finally:
         session.close()
 
