@@ -4,7 +4,7 @@ CONFIG = signoff/putsinc.toml
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: test sampler signoff tables bench crossings clean
+.PHONY: test sampler signoff tables bench qphase clean
 
 # tests of the reference, the model and every measurement
 test:
@@ -30,3 +30,7 @@ tables:
 
 clean:
 	rm -rf build
+
+# trim test with a planted Q-phase lengthening of each sign, about two CPU hours
+qphase:
+	$(PYTHON) benches/qphase.py

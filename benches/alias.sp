@@ -8,6 +8,7 @@
 .param window=160n
 .param tone_on=340n
 .param edge=50p
+.param q_stretch=0
 .param supply_from={vdd}
 .param trim_bit0=0 trim_bit1=0 trim_bit2=0 trim_bit3=1
 .param stop={tone_on + 4*window + 3n}

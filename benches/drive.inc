@@ -8,10 +8,11 @@ Ibias bench ibias_src PWL(0 {10u*supply_from/vdd} 20n {10u*supply_from/vdd} 70n 
 Rbias ibias_src ibias 1k
 
 * phases, one-hot, 5 ns each, crossing at half supply
+* q_stretch lengthens both Q phases at each end by half its value, for the trim test
 Vph0 ph0_src 0 PULSE(0 {vdd} {start} {edge} {edge} {5n-edge} 20n)
-Vph1 ph1_src 0 PULSE(0 {vdd} {start+5n} {edge} {edge} {5n-edge} 20n)
+Vph1 ph1_src 0 PULSE(0 {vdd} {start+5n-q_stretch/2} {edge} {edge} {5n-edge+q_stretch} 20n)
 Vph2 ph2_src 0 PULSE(0 {vdd} {start+10n} {edge} {edge} {5n-edge} 20n)
-Vph3 ph3_src 0 PULSE(0 {vdd} {start+15n} {edge} {edge} {5n-edge} 20n)
+Vph3 ph3_src 0 PULSE(0 {vdd} {start+15n-q_stretch/2} {edge} {edge} {5n-edge+q_stretch} 20n)
 Rph0 ph0_src ph0 100
 Rph1 ph1_src ph1 100
 Rph2 ph2_src ph2 100

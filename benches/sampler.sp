@@ -8,6 +8,7 @@
 .param window=160n
 .param windows=34
 .param edge=50p
+.param q_stretch=0
 .param supply_from=0
 .param trim_bit0=0 trim_bit1=0 trim_bit2=0 trim_bit3=1
 .param stop={start + windows*window + 2n}

@@ -4,6 +4,8 @@ import math
 import os
 import sys
 
+from putsinc import records
+
 
 class MeasureError(Exception):
     """A record that cannot give the figure"""
@@ -36,27 +38,11 @@ def read_levels(path, names):
 
 def read_wrdata(path, count):
     """Read an ngspice wrdata file of count vectors on one scale"""
-    if not os.path.exists(path):
-        raise MeasureError(f"missing file {path}")
-    scale = []
-    columns = [[] for _ in range(count)]
-    with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 2 * count:
-                raise MeasureError(f"expected {2 * count} columns in {path}: {line!r}")
-            try:
-                numbers = [float(field) for field in fields]
-            except ValueError:
-                raise MeasureError(f"unparsed line in {path}: {line!r}") from None
-            scale.append(numbers[0])
-            for index in range(count):
-                columns[index].append(numbers[2 * index + 1])
-    if len(scale) < 2:
-        raise MeasureError(f"no data in {path}")
-    return scale, columns
+    try:
+        data = records.read_table(path, 2 * count, minimum_rows=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(str(error)) from None
+    return list(data[:, 0]), [list(data[:, 2 * index + 1]) for index in range(count)]
 
 
 def crossings(time, values, level, direction):

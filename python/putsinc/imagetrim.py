@@ -31,6 +31,11 @@ PARAMS = {
 }
 
 
+def q_stretch():
+    """Lengthening of both Q phases from the bench's stimulus, zero unless a run sets it"""
+    return float(os.environ.get("SIGNOFF_Q_STRETCH", "0"))
+
+
 def tone_on():
     return PARAMS["start"] + SETTLE_WINDOWS * PARAMS["window"]
 
@@ -72,6 +77,7 @@ def deck_text(header, netlist):
 {params}
 .param supply_from={{vdd}}
 .param vcm_in={{2*vdd/3}}
+.param q_stretch={q_stretch():.6g}
 .param {bits}
 
 * tone as cos and sin parts, weighted per pair of windows

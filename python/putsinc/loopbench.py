@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from putsinc import loopgain
+from putsinc import loopgain, records
 
 SWING_V = 0.36
 SETTLE_V = 0.02
@@ -85,22 +85,7 @@ def settle_time(time, error, tolerance=SETTLE_V):
 
 def read_columns(path, count):
     """Time and value columns of an ngspice wrdata file of real vectors"""
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise ValueError(f"{path}:{number}: not a number in {line.strip()!r}")
-            if len(values) != 2 * count:
-                raise ValueError(f"{path}:{number}: {len(values)} columns, expected {2 * count}")
-            rows.append(values)
-    if len(rows) < 2:
-        raise ValueError(f"{path}: no transient data")
-    data = np.array(rows)
+    data = records.read_table(path, 2 * count, minimum_rows=2)
     return data[:, 0], [data[:, 2 * index + 1] for index in range(count)]
 
 

@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from putsinc import records
+
 
 def read_ac(path, names):
     """Read an ngspice wrdata file of complex AC vectors
@@ -12,22 +14,7 @@ def read_ac(path, names):
     and imaginary parts, so each vector takes three columns. Returns the
     frequency array and a dict of complex arrays keyed by the given names.
     """
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise ValueError(f"{path}:{number}: not a number in {line.strip()!r}")
-            if len(values) != 3 * len(names):
-                raise ValueError(f"{path}:{number}: {len(values)} columns, expected {3 * len(names)}")
-            rows.append(values)
-    if len(rows) < 2:
-        raise ValueError(f"{path}: no AC data")
-    data = np.array(rows)
+    data = records.read_table(path, 3 * len(names), minimum_rows=2)
     freq = data[:, 0]
     vectors = {name: data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2]
                for index, name in enumerate(names)}

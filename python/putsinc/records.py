@@ -14,12 +14,8 @@ def run_folder():
     return folder
 
 
-def read_columns(path, names):
-    """Read an ngspice wrdata file whose vectors share one time axis
-
-    wrdata writes a time column before every vector, so a file of n vectors has 2n columns.
-    Returns a dict with 'time' and each name.
-    """
+def read_table(path, width, minimum_rows=1):
+    """Rows of numbers from a whitespace table such as ngspice's wrdata, each width wide"""
     if not os.path.exists(path):
         raise FileNotFoundError(f"{path} is missing")
     rows = []
@@ -28,8 +24,8 @@ def read_columns(path, names):
             fields = line.split()
             if not fields:
                 continue
-            if len(fields) != 2 * len(names):
-                raise ValueError(f"{path}:{number}: expected {2 * len(names)} columns, got {len(fields)}")
+            if len(fields) != width:
+                raise ValueError(f"{path}:{number}: expected {width} columns, got {len(fields)}")
             try:
                 values = [float(field) for field in fields]
             except ValueError:
@@ -37,9 +33,18 @@ def read_columns(path, names):
             if not all(math.isfinite(value) for value in values):
                 raise ValueError(f"{path}:{number}: value that is not finite")
             rows.append(values)
-    if not rows:
-        raise ValueError(f"{path} holds no data")
-    table = np.array(rows)
+    if len(rows) < max(minimum_rows, 1):
+        raise ValueError(f"{path} holds {len(rows)} rows of data")
+    return np.array(rows)
+
+
+def read_columns(path, names):
+    """Read an ngspice wrdata file whose vectors share one time axis
+
+    wrdata writes a time column before every vector, so a file of n vectors has 2n columns.
+    Returns a dict with 'time' and each name.
+    """
+    table = read_table(path, 2 * len(names))
     columns = {"time": table[:, 0]}
     for index, name in enumerate(names):
         if not np.allclose(table[:, 2 * index], table[:, 0], rtol=0, atol=1e-15):

@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from putsinc import records
+
 
 def read_transient(path, names):
     """Read an ngspice wrdata file of real transient vectors
@@ -11,22 +13,7 @@ def read_transient(path, names):
     wrdata repeats the time column before every vector. Returns the time
     array and a dict of arrays keyed by the given names.
     """
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise ValueError(f"{path}:{number}: not a number in {line.strip()!r}")
-            if len(values) != 2 * len(names):
-                raise ValueError(f"{path}:{number}: {len(values)} columns, expected {2 * len(names)}")
-            rows.append(values)
-    if len(rows) < 2:
-        raise ValueError(f"{path}: no transient data")
-    data = np.array(rows)
+    data = records.read_table(path, 2 * len(names), minimum_rows=2)
     time = data[:, 0]
     if not np.all(np.diff(time) >= 0):
         raise ValueError(f"{path}: time does not increase")
