@@ -18,7 +18,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
 
-from putsinc import records  # noqa: E402
+from putsinc import records, samplerbench  # noqa: E402
 
 CONFIG = "signoff/putsinc.toml"
 WANTED_HZ = 50.0875e6
@@ -39,6 +39,16 @@ def sim(bench, out, settings, samples=None):
     if result.returncode != 0 or not figures:
         sys.exit(f"qphase: {bench} gave no figures")
     return {name: float(value) for name, value in figures.items()}
+
+
+def record(out):
+    """Columns and parameters of the one sampler run under out"""
+    folders = glob.glob(os.path.join(out, "spec", "sampler", "*", ""))
+    if len(folders) != 1:
+        sys.exit(f"qphase: expected one sampler run under {out}")
+    params = records.read_params(os.path.join(folders[0], "run.sp"), samplerbench.PARAMS)
+    columns = records.read_columns(os.path.join(folders[0], "sampler.dat"), samplerbench.OUTPUTS)
+    return columns, params
 
 
 def bits(code):
@@ -67,10 +77,10 @@ def main():
         running = {}
         for name, code_used in (("code8", 8), ("trimmed", code)):
             settings = {"q_stretch": stretch, **bits(code_used)}
-            wanted = sim("sampler", f"build/qphase_{label}_{name}_wanted", {**settings, "tone_hz": WANTED_HZ})
-            image = sim("sampler", f"build/qphase_{label}_{name}_image", {**settings, "tone_hz": IMAGE_HZ})
-            leak_db = image["gain_db"] - image["sideband_db"]
-            running[name] = wanted["gain_db"] - leak_db
+            outs = {tone: f"build/qphase_{label}_{name}_{tone}" for tone in ("wanted", "image")}
+            wanted = sim("sampler", outs["wanted"], {**settings, "tone_hz": WANTED_HZ})
+            sim("sampler", outs["image"], {**settings, "tone_hz": IMAGE_HZ})
+            running[name] = samplerbench.running_image_rejection_db(record(outs["wanted"]), record(outs["image"]))
             print(f"qphase: stretch {stretch * 1e12:+.0f} ps, {name} (code {code_used}): "
                   f"running image rejection {running[name]:.2f} dB, mirror {wanted['sideband_db']:.2f} dB",
                   flush=True)

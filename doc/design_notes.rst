@@ -131,6 +131,139 @@ Whole sampler
   same 420 ns record took 131 s with ``reltol=1e-4`` and 69 s with the default of 1e-3, and
   their supply power agreed within 0.06 %. The whole-sampler benches run with the default
   tolerance and ``method=gear``.
+* The ``imagetrim`` bench first took a line that ends with its sync marker as the end of a
+  step, but ngspice's prompt echoes the command, so the post script read the record before
+  the transient had run. Only the bare marker counts now.
+* The same bench first failed on a singular-matrix warning at the fast corner that gmin
+  stepping had already recovered (seed 2). Such a warning no longer stops it. A missing or
+  garbled record, an ngspice error or an output out of range still does.
+* The fitted IIR centre moves with the span of windows that the fit uses. On the tt record
+  with a -100 ps Q stretch it read 82.2 to 90.8 kHz for spans of 18 to 24 windows, while the
+  gain moved by 0.3 dB and the mirror by 2 dB. The corner figures of ``pole_centre`` (83.5 to
+  91.4 kHz) therefore lie within the fit's own spread of the 83.2 to 91.9 kHz rows, and a
+  longer record is needed before those rows mean more than a coarse check.
+
+Trim test with a planted Q-phase lengthening
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make qphase`` lengthens both Q phases by 100 ps (50 ps at each end) or shortens them by
+the same, through the bench stimulus. ``imagetrim`` then picks a code at tt (first mismatch
+seed), and the ``sampler`` bench runs without mismatch at code 8 and at that code, once with the wanted tone
+(50.0875 MHz) and once with the image tone (49.9125 MHz). The running image rejection is the
+wanted tone's gain over the image tone's leak onto +87.5 kHz, with the image record's pole
+held at the one fitted on the wanted record (``samplerbench.running_image_rejection_db``),
+because the image tone hardly excites the pole. The mirror is the sampler bench's own
+``sideband_db``. All figures come from the schematic at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Q stretch
+     - Held Q/I at code 8
+     - Code
+     - Held image rejection, code 8 / chosen (dB)
+     - Running image rejection, code 8 / chosen (dB)
+     - Mirror, code 8 / chosen (dB)
+   * - -100 ps
+     - 0.9836
+     - 11
+     - 41.6 / 50.1
+     - 32.6 / 39.5
+     - 39.8 / 39.8
+   * - +100 ps
+     - 1.0157
+     - 5
+     - 42.1 / 49.1
+     - 43.2 / 32.3
+     - 38.1 / 38.9
+
+The held measurement sees the planted error as the ring model predicts (1.6 % of gain for
+100 ps), and the trim brings it to 49 to 50 dB. The running sampler does not follow. It
+behaves as if its Q gain were about 1.5 % below what the held window charges show, so the
+trim helps the shortened case by 6.9 dB and hurts the lengthened case by 10.9 dB, and the
+held and running figures differ by 1 to 17 dB. The running figures also depend on the span
+of windows: starting the fit 4 to 12 windows later raised them by up to 4 dB, with the same
+signs of change. The test asked for at least 15 dB of improvement and agreement within
+1 dB, so it is a listed miss (``running_image`` in signoff/pending).
+
+The likely cause is the rotation itself. The new rotating capacitors make 0.3 ns after the
+boundary, during ph0, when the I integrators are tied to the transconductor. The charge
+step of the make lifts each summing node by tens of millivolts for a few nanoseconds, and
+through the on steering switch it drives current into the dump path of the I switches
+only, so the I integrators lose a share of charge that the Q integrators keep. A fix that
+keeps the plan's timing is to make the capacitors that join a Q integrator during ph0 and
+those that join an I integrator during ph1, which needs separate rotation lines for the I
+and Q positions and is therefore a change of the architecture. The cause has not been
+confirmed by a run yet.
+
+Two more facts came out of the same runs. The held Q/I ratio moved by 0.75 % for each code
+step at tt (code 8 to 11 on seed 1: 1.0003 to 1.0229), against 0.518 % in the DC bench
+``trimslice``, so the code choice, which assumes the DC step, overshoots by about half. The
+mirror of the wanted tone stays near 40 dB in every run, which the same rotation asymmetry
+would explain.
 
 CPU time
 --------
+
+One microsecond of the whole sampler costs about 170 s of CPU at tt with the default
+tolerance. The table gives the user CPU of one run of each bench, from ``signoff sim`` runs
+of this commit's netlists, on one core with other runs beside it. The whole-sampler figures
+at slow and fast were taken with up to 16 runs sharing 8 cores and are wall-clock bound, so
+only tt is given for them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt (s)
+     - slow (s)
+     - fast (s)
+   * - sampler (34 windows from the supply ramp)
+     - 988
+     -
+     -
+   * - imagetrim, one seed, tester and corner steps
+     - 570 (one step, 280 each)
+     -
+     -
+   * - alias
+     - 188
+     -
+     -
+   * - im3
+     - 37
+     - 39
+     - 36
+   * - noise
+     - 2
+     - 2
+     -
+   * - integrator_loop
+     - 25
+     - 27
+     - 20
+   * - cmfb_loop
+     - 16
+     - 17
+     - 14
+   * - gm_loop
+     - 2.4
+     - 2.5
+     - 2.4
+   * - phdrv
+     - 52
+     - 51
+     - 46
+   * - rotswitch
+     - 29
+     - 36
+     - 23
+   * - trimslice
+     - 16
+     - 15
+     - 17
+
+The whole ``signoff run`` is about 9 imagetrim runs (two steps at slow and fast, one at tt
+where the code stays 8), 3 sampler runs, 3 alias runs and the block benches, close to 150
+CPU minutes, or 20 to 25 minutes on 8 cores, with the planted fault adding three
+``rotswitch`` runs.

@@ -24,8 +24,10 @@ design carries, and the test or run in this project that covers it.
        slices hard-wired to code 8.
      - ``tests/test_ringmodel.py``: ``test_trim_recovers_image_rejection`` (Q errors of
        -2, -1, +1 and +2 %, running image after trim at least 45 dB) and
-       ``test_held_and_running_agree``. Bench ``imagetrim`` (``irr_db``). The transistor run
-       with a planted Q-phase lengthening of each sign is listed as open in signoff/pending.
+       ``test_held_and_running_agree``. Bench ``imagetrim`` (``irr_db``). ``make qphase``
+       ran the transistor test with a planted Q-phase change of each sign (design notes,
+       trim test). The held figures follow the trim, but the running ones do not, so this
+       test is a listed miss (``running_image`` in signoff/pending).
    * - 2. The transconductor noise budget cannot be met with DC in the rppd and a sink under
        the held node (66.3 to 67.9 dB against 66 dB), and FIR folding was left out.
      - serious

@@ -140,3 +140,15 @@ def test_spice_numbers():
     assert records.spice_number("2.5meg") == pytest.approx(2.5e6)
     assert records.spice_number("1e-9") == pytest.approx(1e-9)
     assert records.spice_number("10M") == pytest.approx(10e-3)
+
+
+def test_running_image_rejection():
+    # the image leaks 0.5 mV onto +87.5 kHz against a 0.5 V wanted tone: 60 dB
+    wanted = synthetic_record(wanted=0.5, mirror=0.005)
+    image_columns, image_params = synthetic_record(wanted=0.0005, mirror=0.2)
+    image_params["tone_hz"] = 49.9125e6
+    rejection = samplerbench.running_image_rejection_db(wanted, (image_columns, image_params))
+    assert rejection == pytest.approx(60.0, abs=0.05)
+    # a record whose tone is not mirrored cannot serve as the image
+    with pytest.raises(ValueError):
+        samplerbench.running_image_rejection_db(wanted, wanted)

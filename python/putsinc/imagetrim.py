@@ -120,7 +120,8 @@ class Session:
         else:
             raise RuntimeError("ngspice stopped before finishing a step")
         text_out = "".join(output)
-        for bad in ("Error", "error:", "aborted", "Timestep too small", "singular"):
+        # a singular matrix that gmin stepping recovers is only a warning
+        for bad in ("Error", "error:", "aborted", "Timestep too small"):
             if bad in text_out:
                 raise RuntimeError(f"ngspice reported '{bad}' in a step, see ngspice.log")
         return text_out

@@ -36,19 +36,11 @@ def z_samples(values):
     return (values["oip"] - values["oin"]) - 1j * (values["oqp"] - values["oqn"])
 
 
-def analyse(columns, params, sampler=None):
-    """Every figure of one sampler record, as a dict"""
-    sampler = sampler or Sampler()
+def fit_boundaries(columns, params):
+    """Window boundaries once the integrators are linear: mean near vcmo and no output clipped"""
     time = columns["time"]
     start, window = params["start"], params["window"]
-    figures = {}
-
-    # start-up of the outputs' mean
     mean = (columns["oip"] + columns["oqp"] + columns["oin"] + columns["oqn"]) / 4
-    settled = lowif.settle_time(time, mean, columns["vcmo"], STARTUP_TOLERANCE)
-    figures["startup_ns"] = settled * 1e9
-
-    # windows once the integrators are linear: mean near vcmo and no output clipped
     worst = np.max(np.abs(np.column_stack([columns[name] - columns["vcmo"] for name in OUTPUTS[:4]])), axis=1)
     clipped = (np.abs(mean - columns["vcmo"]) > LINEAR_TOLERANCE) | (worst > SWING_LIMIT)
     if clipped[-1]:
@@ -60,6 +52,48 @@ def analyse(columns, params, sampler=None):
     boundaries = boundaries[boundaries <= time[-1] - 2.5e-9]
     if boundaries.size < MIN_WINDOWS:
         raise ValueError(f"only {boundaries.size} windows after start-up, need {MIN_WINDOWS}")
+    return boundaries
+
+
+def tone_step(params):
+    """Phase advance of the input tone over one window, wrapped to +/- pi"""
+    return math.remainder(2 * math.pi * params["tone_hz"] * params["window"], 2 * math.pi)
+
+
+def running_image_rejection_db(wanted, image, sampler=None):
+    """Wanted tone's gain over the image tone's leak onto the wanted channel, both running
+
+    wanted and image are (columns, params) of two sampler records, one with the tone above
+    fclk/4 and one with it mirrored below. The image record's pole is held at the one fitted
+    on the wanted record, because the image's own response hardly excites it.
+    """
+    sampler = sampler or Sampler()
+    columns, params = wanted
+    wanted_fit = lowif.fit(z_samples(boundary_values(columns, fit_boundaries(columns, params))),
+                           tone_step(params), sampler.pole)
+    image_columns, image_params = image
+    if tone_step(image_params) * tone_step(params) >= 0:
+        raise ValueError("the image record's tone is not mirrored about fclk/4")
+    samples = z_samples(boundary_values(image_columns, fit_boundaries(image_columns, image_params)))
+    coefficients, _ = lowif.linear_part(samples, tone_step(image_params), wanted_fit.pole)
+    leak = abs(coefficients[1]) / image_params["amplitude"]
+    gain = abs(wanted_fit.wanted) / params["amplitude"]
+    return 20 * math.log10(gain / leak)
+
+
+def analyse(columns, params, sampler=None):
+    """Every figure of one sampler record, as a dict"""
+    sampler = sampler or Sampler()
+    time = columns["time"]
+    window = params["window"]
+    figures = {}
+
+    # start-up of the outputs' mean
+    mean = (columns["oip"] + columns["oqp"] + columns["oin"] + columns["oqn"]) / 4
+    settled = lowif.settle_time(time, mean, columns["vcmo"], STARTUP_TOLERANCE)
+    figures["startup_ns"] = settled * 1e9
+
+    boundaries = fit_boundaries(columns, params)
 
     # input amplitude at the pins
     span = (time >= boundaries[0]) & (time <= boundaries[-1])
@@ -73,7 +107,7 @@ def analyse(columns, params, sampler=None):
     figures["swing_max_v"] = float(swing)
 
     # fit at the boundary and just after it
-    step = math.remainder(2 * math.pi * params["tone_hz"] * window, 2 * math.pi)
+    step = tone_step(params)
     for delay in SAMPLE_DELAYS_NS:
         values = boundary_values(columns, boundaries + delay * 1e-9)
         fitted = lowif.fit(z_samples(values), step, sampler.pole)
