@@ -87,7 +87,8 @@ so that the loop is proportional-integral with a zero near 110 kHz.
   Cc = 1.0 pF gives 63.5 degrees.
 * The bench's 100 Mohm rhigh carries about 1.6 pF to its well at each end, so the first
   1 Gohm rerun moved the margin by 0.48 degree. Each DC path is now two halves with their
-  well on the joint, and the rerun moves it by 0.19 degree.
+  well on the joint, and the rerun moves it by 0.19 degree (69.00 to 68.81 degrees at tt).
+  The same rerun of ``cmfb_loop`` moves its margin from 74.98 to 74.87 degrees.
 * The plain CMFB OTA had a DC gain of about 20 at fast, which left 15 mV of common-mode
   error and 4.3 us of start-up. Self-cascoding the pair and lengthening the mirror brought
   this to 6.8 mV and 3.9 us.
@@ -222,8 +223,8 @@ only tt is given for them.
      - 988
      -
      -
-   * - imagetrim, one seed, tester and corner steps
-     - 570 (one step, 280 each)
+   * - imagetrim, one seed, about 280 s a step (one step at tt, two at slow and fast)
+     - 280
      -
      -
    * - alias

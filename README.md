@@ -50,20 +50,21 @@ switches make again.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, from one
-`signoff sim signoff/putsinc.toml BENCH --corner C` run of this commit. No block is drawn
-yet, so no figure comes from an extracted layout, and no model exists yet.
+Every figure below comes from the schematic with estimated wire loads, from the whole
+`signoff run signoff/putsinc.toml` of this commit (its table is `spec/values.csv` under
+`build/signoff/putsinc`). No block is drawn yet, so no figure comes from an extracted
+layout, and no model exists yet.
 
 | Row | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
 | function_typical, function | sampler.gain_db (dB) | 13.44 | 12.18 | 14.96 | 13 to 15 at tt, 11 to 17 |
 | sideband | sampler.sideband_db (dB) | 40.6 | 41.2 | 39.5 | at least 30 |
 | startup | sampler.startup_ns (ns) | 2981 | 2491 | 4581 | at most 5000 |
-| power | sampler.power_mw (mW) | 2.38 | 1.89 | 2.89 | at most 15 at tt |
+| power | sampler.power_mw (mW) | 2.38 | not run | not run | at most 15 at tt |
 | pole_centre (own) | sampler.centre_khz (kHz) | 88.7 | 83.5 | 91.4 | 83.2 to 91.9 |
 | pole_bandwidth (own) | sampler.bandwidth_khz (kHz) | 155.4 | 156.9 | 154.2 | 152.6 to 168.6 |
 | output_swing (own) | sampler.swing_max_v (V) | 0.217 | 0.193 | 0.272 | at most 0.36 |
-| image_rejection | imagetrim.irr_db (dB), 3 seeds | 65.2 to 77.6 | 61.4 to 64.5 | 67.9 and 79.8 (seed 2 failed, see below) | at least 35, stretch 45 |
+| image_rejection | imagetrim.irr_db (dB), 3 seeds | 65.2 to 77.6 | 61.4 to 64.5 | 63.3 to 79.8 | at least 35, stretch 45 |
 | image_rejection_pretrim | imagetrim.irr_pretrim_db (dB), 3 seeds | 65.2 to 77.6 | 66.5 to 85.6 | 64.1 to 80.5 | printed |
 | alias_suppression | alias.suppression_db (dB) | 37.4 | 37.2 | 37.4 | at least 30 |
 | im3 | im3.im3_dbc (dBc) | -56.5 | -55.9 | -56.7 | at most -45 |
@@ -76,7 +77,7 @@ yet, so no figure comes from an extracted layout, and no model exists yet.
 | rotation_switch (own) | rotswitch.ron_cr_ns (ns) | 4.07 | 10.73 | 2.60 | at most 20 |
 | trim_low_end, trim_high_end (own) | trimslice.q_gain_code0_pct, code15 (%) | -4.15, +3.63 | -4.15, +3.63 | -4.15, +3.63 | -4.5 to -3.5, +3 to +4 |
 | dump_path (own) | trimslice.dump_path_kohm (kohm) | 12.3 | 15.6 | 13.9 | at least 10 |
-| rppd_noise (own) | noise.rppd_noise_ratio, at 85 C | 1.00 | 1.00 | not run | 0.9 to 1.1 |
+| rppd_noise (own) | noise.rppd_noise_ratio | 1.00 | 1.00 | 1.00 | 0.9 to 1.1 |
 
 The `image_rejection` rows are the held measurement that the specification defines. A test
 with a planted Q-phase error (`make qphase`, design notes) shows that the running sampler
@@ -84,10 +85,8 @@ carries about 1.5 % of Q gain error that the held window charges do not show, so
 image rejection at tt was 32 to 43 dB in those runs, and the mirror of the wanted tone stays
 near 40 dB. That test is a listed miss in `signoff/pending`.
 
-The seed 2 run of `imagetrim` at the fast corner stopped on a singular-matrix warning that
-gmin stepping had already recovered, and the bench has since been changed to treat that
-warning as a warning. The model rows (`model_gain`, `model_sndr`) and the logic rows have no
-bench yet and stand in `signoff/pending`.
+The model and logic rows have no bench yet. `model_gain` and the logic rows stand in
+`signoff/pending`, and the stretch row `model_sndr` is printed as not measured.
 
 ## Q-gain trim
 
