@@ -7,11 +7,10 @@ import sys
 import numpy as np
 
 from putsinc import records
-from putsinc.samplerbench import boundary_values
+from putsinc.samplerbench import SWING_LIMIT, boundary_values
 
 OUTPUTS = ("oip", "oqp", "oin", "oqn", "vcmo", "sip", "sqp", "sin", "sqn")
 SAVED = "v(oip) v(oqp) v(oin) v(oqn) v(xdut.vcmo) v(xdut.sip) v(xdut.sqp) v(xdut.sin) v(xdut.sqn)"
-SWING_LIMIT = 0.36
 
 
 def check_range(columns, start_time, limit=SWING_LIMIT):
