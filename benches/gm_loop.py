@@ -3,26 +3,14 @@
 
 import math
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "python"))
 
-from putsinc import loopgain  # noqa: E402
+from putsinc import loopgain, records  # noqa: E402
 
 SIDES = ("p", "n")
 MATCH_V = 1e-3
-
-
-def read_levels(path):
-    """Operating point values printed as 'v(node) = number'"""
-    levels = {}
-    with open(path) as handle:
-        for line in handle:
-            found = re.match(r"\s*(v\([\w.]+\))\s*=\s*(\S+)", line)
-            if found:
-                levels[found.group(1)] = float(found.group(2))
-    return levels
 
 
 def side_loop_gain(folder, side):
@@ -46,7 +34,7 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
 
     # check the assembled parts sit where the whole block does
-    levels = read_levels(os.path.join(folder, "loop_op.txt"))
+    levels = records.read_levels(os.path.join(folder, "loop_op.txt"), strict=False)
     for side in SIDES:
         probed, whole = levels[f"v(x{side})"], levels[f"v(xref.x{side})"]
         print(f"x_level_{side}_v = {probed:.4f}")

@@ -3,8 +3,9 @@ Design notes
 
 These notes keep the decisions that the netlists cannot show, each design failure met
 while the first cut was built with its cause and fix, and the CPU time of every bench.
-Every figure names the bench and corner that made it. All figures here come from the
-schematic (no block is drawn yet).
+Every figure names the bench and corner that made it. A figure inside a design-failure
+entry comes from that block's own bench, or its ``.noise`` run, on the version that the
+entry describes. All figures here come from the schematic (no block is drawn yet).
 
 Headroom at the slow corner
 ---------------------------

@@ -1,8 +1,6 @@
 """Threshold crossings and steering gate timing"""
 
-import math
 import os
-import sys
 
 from putsinc import records
 
@@ -13,26 +11,10 @@ class MeasureError(Exception):
 
 def read_levels(path, names):
     """Read 'name = number' lines and return the requested values"""
-    if not os.path.exists(path):
-        raise MeasureError(f"missing file {path}")
-    values = {}
-    with open(path) as handle:
-        for line in handle:
-            if not line.strip():
-                continue
-            name, sep, text = line.partition("=")
-            if not sep:
-                raise MeasureError(f"unparsed line in {path}: {line!r}")
-            try:
-                value = float(text)
-            except ValueError:
-                raise MeasureError(f"bad value in {path}: {line!r}") from None
-            if not math.isfinite(value):
-                raise MeasureError(f"non-finite value in {path}: {line!r}")
-            values[name.strip()] = value
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    try:
+        values = records.read_levels(path, names)
+    except (OSError, ValueError, KeyError) as error:
+        raise MeasureError(str(error)) from None
     return {name: values[name] for name in names}
 
 

@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 import sys
 
 import numpy as np
@@ -14,24 +13,11 @@ SETTLE_V = 0.02
 OUTPUTS = ("oip", "oqp", "oin", "oqn")
 INTEGRATOR_CASES = ("op0_cr", "op1_cr", "op2", "op3")
 CMFB_CASES = ("vctl",)
-LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 def read_values(path):
     """Read 'name = number' lines into a dict; any other line is an error"""
-    values = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            if not line.strip():
-                continue
-            match = LINE.match(line)
-            if not match:
-                raise ValueError(f"{path}:{number}: not a 'name = number' line: {line.strip()!r}")
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise ValueError(f"{path}:{number}: not a number: {match.group(2)!r}")
-    return values
+    return records.read_levels(path)
 
 
 def check_outputs(values):

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 
 import numpy as np
 
@@ -53,22 +54,45 @@ def read_columns(path, names):
     return columns
 
 
-def read_figures(path):
-    """Read 'name = value' lines that a deck printed"""
-    figures = {}
+LEVEL_LINE = re.compile(r"^\s*([A-Za-z_][\w.()]*)\s*=\s*(\S+)\s*$")
+
+
+def read_levels(path, names=(), strict=True):
+    """Values of 'name = number' lines, such as ngspice's print and echo write
+
+    With strict set, every other non-blank line is an error. The names asked for must all
+    be there, and every value must be a finite number.
+    """
+    if not os.path.exists(path):
+        raise FileNotFoundError(f"{path} is missing")
+    values = {}
     with open(path) as handle:
-        for line in handle:
-            if "=" not in line:
+        for number, line in enumerate(handle, start=1):
+            if not line.strip():
                 continue
-            name, _, value = line.partition("=")
-            name = name.strip()
-            if not name.isidentifier():
+            match = LEVEL_LINE.match(line)
+            if not match:
+                if strict:
+                    raise ValueError(f"{path}:{number}: not a 'name = number' line: {line.strip()!r}")
                 continue
             try:
-                figures[name] = float(value.split()[0])
-            except (ValueError, IndexError):
+                value = float(match.group(2))
+            except ValueError:
+                if strict:
+                    raise ValueError(f"{path}:{number}: not a number: {match.group(2)!r}") from None
                 continue
-    return figures
+            if not math.isfinite(value):
+                raise ValueError(f"{path}:{number}: value that is not finite")
+            values[match.group(1)] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise KeyError(f"{path} lacks {', '.join(missing)}")
+    return values
+
+
+def read_figures(path):
+    """Figures that a script or deck printed, among any other lines"""
+    return read_levels(path, strict=False)
 
 
 def print_figure(name, value, digits=5):
