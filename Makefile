@@ -4,7 +4,7 @@ CONFIG = signoff/putsinc.toml
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: test sampler signoff tables bench qphase clean
+.PHONY: test sampler signoff tables bench qphase running clean
 
 # tests of the reference, the model and every measurement
 test:
@@ -34,3 +34,7 @@ clean:
 # trim test with a planted Q-phase lengthening of each sign, about two CPU hours
 qphase:
 	$(PYTHON) benches/qphase.py
+
+# 100 windows of the running sampler from a settled start, about an hour of CPU
+running:
+	signoff sim benches/running.toml running --corner $(CORNER) --out build/running_$(CORNER)

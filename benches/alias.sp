@@ -22,6 +22,7 @@ Rifp ifp_src ifp 50
 Rifn ifn_src ifn 50
 
 .include $ROOT/benches/held.inc
+.include $ROOT/benches/settled.inc
 .include $ROOT/benches/drive.inc
 .options method=gear
 .csparam tstop={stop}

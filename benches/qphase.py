@@ -1,16 +1,9 @@
 #!/usr/bin/env python3
-"""Trim test with a planted Q-phase lengthening of each sign
-
-Runs outside CI (make qphase). For each sign the imagetrim bench picks a code at tt, and the
-sampler bench then runs at code 8 and at that code, once with the wanted tone and once with
-the image tone, so that the running image rejection before and after trim can be compared
-with the held figure. The code is taken from the first mismatch sample of imagetrim, and the
-sampler runs without mismatch.
-"""
+"""Trim test with a planted Q-phase lengthening of each sign"""
 
 import argparse
+import concurrent.futures
 import glob
-import math
 import os
 import re
 import subprocess
@@ -18,78 +11,85 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
 
-from putsinc import records, samplerbench  # noqa: E402
+from putsinc import records  # noqa: E402
 
 CONFIG = "signoff/putsinc.toml"
-WANTED_HZ = 50.0875e6
-IMAGE_HZ = 49.9125e6
+IMPROVEMENT_DB = 15.0
+AGREEMENT_DB = 1.0
 
 
-def sim(bench, out, settings, samples=None):
-    """One signoff sim run at tt; returns the figures of its summary line"""
-    command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "--out", out]
-    if samples:
-        command += ["--samples", str(samples)]
+def sim(bench, out, settings):
+    """One nominal signoff sim run at tt; returns the figures of its summary line"""
+    command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", "0", "--out", out]
     command += [f"--at={name}={value}" for name, value in settings.items()]
-    print("qphase:", " ".join(command), flush=True)
+    print("qphase: running", " ".join(command), flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
-    print(result.stdout, flush=True)
+    with open(out + ".log", "w") as handle:
+        handle.write(result.stdout + result.stderr)
     summary = result.stdout.splitlines()[0] if result.stdout else ""
     figures = dict(re.findall(r"(\w+)=([-+0-9.e]+)(?=[,\s]|$)", summary))
     if result.returncode != 0 or not figures:
-        sys.exit(f"qphase: {bench} gave no figures")
+        raise RuntimeError(f"{bench} in {out} gave no figures, see {out}.log")
     return {name: float(value) for name, value in figures.items()}
-
-
-def record(out):
-    """Columns and parameters of the one sampler run under out"""
-    folders = glob.glob(os.path.join(out, "spec", "sampler", "*", ""))
-    if len(folders) != 1:
-        sys.exit(f"qphase: expected one sampler run under {out}")
-    params = records.read_params(os.path.join(folders[0], "run.sp"), samplerbench.PARAMS)
-    columns = records.read_columns(os.path.join(folders[0], "sampler.dat"), samplerbench.OUTPUTS)
-    return columns, params
 
 
 def bits(code):
     return {f"trim_bit{bit}": (code >> bit) & 1 for bit in range(4)}
 
 
+def held_code(stretch, label):
+    """Code and held image rejection from the imagetrim bench"""
+    out = f"build/qphase/imagetrim_{label}"
+    sim("imagetrim", out, {"q_stretch": stretch})
+    logs = glob.glob(os.path.join(out, "spec", "imagetrim", "*", "command.log"))
+    if len(logs) != 1:
+        raise RuntimeError(f"expected one imagetrim log under {out}, found {len(logs)}")
+    held = records.read_figures(logs[0])
+    print(f"qphase: stretch {stretch * 1e12:+.0f} ps: code {int(held['code'])}", flush=True)
+    return held
+
+
+def running_at(stretch, label, name, code):
+    """Figures of the running sampler at one code"""
+    return sim("sampler", f"build/qphase/sampler_{label}_{name}", {"q_stretch": stretch, **bits(code)})
+
+
+def verdict(stretch, code, held, running):
+    """Print the figures of one sign and whether the trim test holds"""
+    before, after = running["code8"]["image_running_db"], running["trimmed"]["image_running_db"]
+    print(f"qphase: stretch {stretch * 1e12:+.0f} ps, code {code}", flush=True)
+    print(f"  held image rejection     {held['irr_pretrim_db']:7.2f} dB at code 8, {held['irr_db']:7.2f} dB trimmed")
+    print(f"  running image rejection  {before:7.2f} dB at code 8, {after:7.2f} dB trimmed")
+    print(f"  running mirror           {running['code8']['sideband_db']:7.2f} dB at code 8, "
+          f"{running['trimmed']['sideband_db']:7.2f} dB trimmed")
+    improved = after - before >= IMPROVEMENT_DB
+    agree = (abs(held["irr_pretrim_db"] - before) <= AGREEMENT_DB
+             and abs(held["irr_db"] - after) <= AGREEMENT_DB)
+    print(f"  improvement {after - before:+.2f} dB (at least {IMPROVEMENT_DB:g}): {'met' if improved else 'missed'}")
+    print(f"  held against running within {AGREEMENT_DB:g} dB: {'met' if agree else 'missed'}", flush=True)
+    return improved and agree
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--stretch", type=float, default=100e-12)
+    parser.add_argument("--stretch", type=float, default=100e-12, help="Q-phase lengthening in seconds")
     args = parser.parse_args()
+    os.makedirs("build/qphase", exist_ok=True)
 
-    for sign in (1, -1):
-        stretch = sign * args.stretch
-        label = "plus" if sign > 0 else "minus"
+    signs = {"plus": args.stretch, "minus": -args.stretch}
 
-        # pick the code as the tester does
-        out = f"build/qphase_imagetrim_{label}"
-        sim("imagetrim", out, {"q_stretch": stretch}, samples=2)
-        logs = glob.glob(os.path.join(out, "spec", "imagetrim", "*sample_1", "command.log"))
-        if len(logs) != 1:
-            sys.exit(f"qphase: no log of the first sample under {out}")
-        held = records.read_figures(logs[0])
-        code = int(held["code"])
+    # start the held benches and the code-8 runs together, four ngspice runs at most
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+        held = {label: pool.submit(held_code, stretch, label) for label, stretch in signs.items()}
+        code8 = {label: pool.submit(running_at, stretch, label, "code8", 8) for label, stretch in signs.items()}
+        trimmed = {label: pool.submit(running_at, stretch, label, "trimmed", int(held[label].result()["code"]))
+                   for label, stretch in signs.items()}
+        results = {label: (held[label].result(), {"code8": code8[label].result(), "trimmed": trimmed[label].result()})
+                   for label in signs}
 
-        # run the sampler before and after trim
-        running = {}
-        for name, code_used in (("code8", 8), ("trimmed", code)):
-            settings = {"q_stretch": stretch, **bits(code_used)}
-            outs = {tone: f"build/qphase_{label}_{name}_{tone}" for tone in ("wanted", "image")}
-            wanted = sim("sampler", outs["wanted"], {**settings, "tone_hz": WANTED_HZ})
-            sim("sampler", outs["image"], {**settings, "tone_hz": IMAGE_HZ})
-            running[name] = samplerbench.running_image_rejection_db(record(outs["wanted"]), record(outs["image"]))
-            print(f"qphase: stretch {stretch * 1e12:+.0f} ps, {name} (code {code_used}): "
-                  f"running image rejection {running[name]:.2f} dB, mirror {wanted['sideband_db']:.2f} dB",
-                  flush=True)
-        print(f"qphase: stretch {stretch * 1e12:+.0f} ps: held {held['irr_pretrim_db']:.2f} dB at code 8, "
-              f"{held['irr_db']:.2f} dB at code {code}; running {running['code8']:.2f} dB at code 8, "
-              f"{running['trimmed']:.2f} dB at code {code}; gain {running['trimmed'] - running['code8']:.2f} dB",
-              flush=True)
-        if not math.isfinite(running["trimmed"]):
-            sys.exit("qphase: no running figure")
+    met = [verdict(signs[label], int(held_figures["code"]), held_figures, running)
+           for label, (held_figures, running) in results.items()]
+    print(f"qphase: {sum(met)} of {len(met)} signs met the trim test", flush=True)
 
 
 if __name__ == "__main__":

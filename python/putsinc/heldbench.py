@@ -7,10 +7,10 @@ import sys
 import numpy as np
 
 from putsinc import records
-from putsinc.samplerbench import SWING_LIMIT, boundary_values
 
 OUTPUTS = ("oip", "oqp", "oin", "oqn", "vcmo", "sip", "sqp", "sin", "sqn")
 SAVED = "v(oip) v(oqp) v(oin) v(oqn) v(xdut.vcmo) v(xdut.sip) v(xdut.sqp) v(xdut.sin) v(xdut.sqn)"
+SWING_LIMIT = 0.36
 
 
 def check_range(columns, start_time, limit=SWING_LIMIT):
@@ -24,18 +24,28 @@ def check_range(columns, start_time, limit=SWING_LIMIT):
             raise ValueError(f"{name} leaves vcmo by {excursion:.3f} V, more than {limit} V")
 
 
-def window_steps(columns, boundaries):
-    """Change of I and Q over each window, taken across the feedback capacitors
+def across_states(columns, times):
+    """I and Q across the feedback capacitors (output less summing node), as an (n, 2) array
 
-    The voltage across each CF (output less summing node) holds the window's charge even
-    where the opamp still lags at the boundary, so a tone whose current differs from one
-    boundary to the next reads its charge and not its settling.
+    The voltage across each CF holds the integrated charge even where the opamp still lags
+    at a boundary, so a tone whose current differs from one boundary to the next reads its
+    charge and not its settling.
     """
-    values = boundary_values(columns, np.asarray(boundaries, dtype=float))
+    values = records.boundary_values(columns, times)
     across = {name: values["o" + name] - values["s" + name] for name in ("ip", "qp", "in", "qn")}
-    in_phase = across["ip"] - across["in"]
-    quadrature = across["qp"] - across["qn"]
-    return np.diff(in_phase), np.diff(quadrature)
+    return np.column_stack([across["ip"] - across["in"], across["qp"] - across["qn"]])
+
+
+def lag_states(columns, times):
+    """I and Q of the summing nodes, the part of the outputs that the opamps still owe"""
+    values = records.boundary_values(columns, times)
+    return np.column_stack([values["sip"] - values["sin"], values["sqp"] - values["sqn"]])
+
+
+def window_steps(columns, boundaries):
+    """Change of I and Q over each window, taken across the feedback capacitors"""
+    states = across_states(columns, np.asarray(boundaries, dtype=float))
+    return np.diff(states[:, 0]), np.diff(states[:, 1])
 
 
 def alias_suppression(columns, tone_on, window):

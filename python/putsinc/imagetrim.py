@@ -88,6 +88,7 @@ Rifp ifp_src ifp 50
 Rifn ifn_src ifn 50
 
 {bench_file("held.inc")}
+{bench_file("settled.inc")}
 {bench_file("drive.inc")}
 .options method=gear
 .end

@@ -39,6 +39,18 @@ def read_table(path, width, minimum_rows=1):
     return np.array(rows)
 
 
+def boundary_values(columns, times):
+    """Values of every column at the given times, which must lie on the record's grid"""
+    time = columns["time"]
+    step = time[1] - time[0]
+    index = np.rint((np.asarray(times, dtype=float) - time[0]) / step).astype(int)
+    if index.min() < 0 or index.max() >= time.size:
+        raise ValueError("a boundary lies outside the record")
+    if np.max(np.abs(time[index] - times)) > 1e-3 * step:
+        raise ValueError("a boundary falls between grid points of the record")
+    return {name: values[index] for name, values in columns.items()}
+
+
 def read_columns(path, names):
     """Read an ngspice wrdata file whose vectors share one time axis
 

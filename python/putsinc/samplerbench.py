@@ -7,52 +7,25 @@ import sys
 
 import numpy as np
 
-from putsinc import lowif, records
-from putsinc.reference import Sampler
+from putsinc import heldbench, iirmap, lowif, records
 
-OUTPUTS = ("oip", "oqp", "oin", "oqn", "vcmo", "ifp", "ifn")
-PARAMS = ("start", "window", "windows", "amplitude", "tone_hz")
-SAMPLE_DELAYS_NS = (0.0, 0.5, 1.0, 2.0)
+OUTPUTS = ("oip", "oqp", "oin", "oqn", "vcmo", "sip", "sqp", "sin", "sqn", "ifp", "ifn")
+PARAMS = ("start", "window", "free_from", "cycles", "held_windows", "amplitude", "tone_hz")
+HELD_PHASES_DEG = (0, 90, 180, 270)
+WINDOWS_PER_PHASE = 2
+SAMPLE_DELAYS_NS = (0.5, 1.0, 2.0)
 STARTUP_TOLERANCE = 0.02
-LINEAR_TOLERANCE = 0.1
-SWING_LIMIT = 0.36
-MIN_WINDOWS = 10
+AMPLITUDE_TOLERANCE = 0.2
 
 
-def boundary_values(columns, times):
-    """Values of every column at the given times, which must lie on the record's grid"""
-    time = columns["time"]
-    step = time[1] - time[0]
-    index = np.rint((times - time[0]) / step).astype(int)
-    if index.min() < 0 or index.max() >= time.size:
-        raise ValueError("a boundary lies outside the record")
-    if np.max(np.abs(time[index] - times)) > 1e-3 * step:
-        raise ValueError("a boundary falls between grid points of the record")
-    return {name: values[index] for name, values in columns.items()}
+def hold_boundary(params):
+    """Boundary at which rotation stops, after whole cycles of four steps"""
+    return 4 * int(params["cycles"])
 
 
-def z_samples(values):
-    """Z = I - jQ from the four outputs"""
-    return (values["oip"] - values["oin"]) - 1j * (values["oqp"] - values["oqn"])
-
-
-def fit_boundaries(columns, params):
-    """Window boundaries once the integrators are linear: mean near vcmo and no output clipped"""
-    time = columns["time"]
-    start, window = params["start"], params["window"]
-    mean = (columns["oip"] + columns["oqp"] + columns["oin"] + columns["oqn"]) / 4
-    worst = np.max(np.abs(np.column_stack([columns[name] - columns["vcmo"] for name in OUTPUTS[:4]])), axis=1)
-    clipped = (np.abs(mean - columns["vcmo"]) > LINEAR_TOLERANCE) | (worst > SWING_LIMIT)
-    if clipped[-1]:
-        raise ValueError("the record ends with an output outside its linear range")
-    linear = float(time[np.nonzero(clipped)[0][-1] + 1]) if clipped.any() else float(time[0])
-    count = int(round(params["windows"]))
-    boundaries = start + window * np.arange(1, count + 1)
-    boundaries = boundaries[boundaries >= linear + window]
-    boundaries = boundaries[boundaries <= time[-1] - 2.5e-9]
-    if boundaries.size < MIN_WINDOWS:
-        raise ValueError(f"only {boundaries.size} windows after start-up, need {MIN_WINDOWS}")
-    return boundaries
+def boundary_times(params, first, last):
+    """Times of boundaries first to last, counted from start"""
+    return params["start"] + params["window"] * np.arange(first, last + 1)
 
 
 def tone_step(params):
@@ -60,66 +33,108 @@ def tone_step(params):
     return math.remainder(2 * math.pi * params["tone_hz"] * params["window"], 2 * math.pi)
 
 
-def running_image_rejection_db(wanted, image, sampler=None):
-    """Wanted tone's gain over the image tone's leak onto the wanted channel, both running
+def output_states(columns, times):
+    """I and Q of the outputs themselves, as an (n, 2) array"""
+    values = records.boundary_values(columns, times)
+    return np.column_stack([values["oip"] - values["oin"], values["oqp"] - values["oqn"]])
 
-    wanted and image are (columns, params) of two sampler records, one with the tone above
-    fclk/4 and one with it mirrored below. The image record's pole is held at the one fitted
-    on the wanted record, because the image's own response hardly excites it.
+
+def free_map(columns, params, delay=0.0, pairs=None):
+    """M from the free response, skipping the window in which the tone stops
+
+    With a delay, the map runs from the state at each boundary to the outputs delay later.
+    pairs, a slice, picks some of the successive pairs of boundaries.
     """
-    sampler = sampler or Sampler()
-    columns, params = wanted
-    wanted_fit = lowif.fit(z_samples(boundary_values(columns, fit_boundaries(columns, params))),
-                           tone_step(params), sampler.pole)
-    image_columns, image_params = image
-    if tone_step(image_params) * tone_step(params) >= 0:
-        raise ValueError("the image record's tone is not mirrored about fclk/4")
-    samples = z_samples(boundary_values(image_columns, fit_boundaries(image_columns, image_params)))
-    coefficients, _ = lowif.linear_part(samples, tone_step(image_params), wanted_fit.pole)
-    leak = abs(coefficients[1]) / image_params["amplitude"]
-    gain = abs(wanted_fit.wanted) / params["amplitude"]
-    return 20 * math.log10(gain / leak)
+    times = boundary_times(params, int(params["free_from"]) + 1, hold_boundary(params))
+    before = heldbench.across_states(columns, times[:-1])
+    if delay == 0:
+        after = heldbench.across_states(columns, times[1:])
+    else:
+        after = output_states(columns, times[:-1] + delay)
+    if pairs is not None:
+        before, after = before[pairs], after[pairs]
+    return iirmap.fit_map(before, after)
 
 
-def analyse(columns, params, sampler=None):
+def held_charges(columns, params):
+    """G and S of the tone from the second held window at each input phase"""
+    if int(params["held_windows"]) != len(HELD_PHASES_DEG) * WINDOWS_PER_PHASE:
+        raise ValueError(f"the deck holds {params['held_windows']:g} windows, the bench reads "
+                         f"{len(HELD_PHASES_DEG) * WINDOWS_PER_PHASE}")
+    hold = hold_boundary(params)
+    first = [hold + index * WINDOWS_PER_PHASE + WINDOWS_PER_PHASE - 1 for index in range(len(HELD_PHASES_DEG))]
+    starts = params["start"] + params["window"] * np.array(first, dtype=float)
+    ends = starts + params["window"]
+    steps = heldbench.across_states(columns, ends) - heldbench.across_states(columns, starts)
+    phases = 2 * math.pi * params["tone_hz"] * starts + np.radians(HELD_PHASES_DEG)
+    charges, _, residual = iirmap.fit_tone(steps, phases)
+    lag, _, _ = iirmap.fit_tone(heldbench.lag_states(columns, ends), phases)
+    return charges, lag, residual
+
+
+def analyse(columns, params):
     """Every figure of one sampler record, as a dict"""
-    sampler = sampler or Sampler()
     time = columns["time"]
-    window = params["window"]
     figures = {}
 
     # start-up of the outputs' mean
     mean = (columns["oip"] + columns["oqp"] + columns["oin"] + columns["oqn"]) / 4
     settled = lowif.settle_time(time, mean, columns["vcmo"], STARTUP_TOLERANCE)
     figures["startup_ns"] = settled * 1e9
-
-    boundaries = fit_boundaries(columns, params)
+    free_start = boundary_times(params, int(params["free_from"]), int(params["free_from"]))[0]
+    if settled > free_start - params["window"]:
+        raise ValueError(f"start-up ends at {settled * 1e9:.0f} ns, after the running segment")
 
     # input amplitude at the pins
-    span = (time >= boundaries[0]) & (time <= boundaries[-1])
-    differential = columns["ifp"][span] - columns["ifn"][span]
-    amplitude = lowif.tone_amplitude(time[span], differential, params["tone_hz"])
-    if abs(amplitude - params["amplitude"]) > 0.2 * params["amplitude"]:
+    running = (time >= settled) & (time <= free_start)
+    differential = columns["ifp"][running] - columns["ifn"][running]
+    amplitude = lowif.tone_amplitude(time[running], differential, params["tone_hz"])
+    if abs(amplitude - params["amplitude"]) > AMPLITUDE_TOLERANCE * params["amplitude"]:
         raise ValueError(f"input amplitude {amplitude:.4g} V is far from the deck's {params['amplitude']:.4g} V")
 
-    # output swing after start-up
-    swing = max(np.max(np.abs(columns[name][span] - columns["vcmo"][span])) for name in OUTPUTS[:4])
-    figures["swing_max_v"] = float(swing)
+    # swing seen while the tone runs
+    seen = max(np.max(np.abs(columns[name][running] - columns["vcmo"][running])) for name in OUTPUTS[:4])
+    heldbench.check_range(columns, boundary_times(params, hold_boundary(params), hold_boundary(params))[0])
 
-    # fit at the boundary and just after it
+    # running response from the map and the window charges
+    window_map = free_map(columns, params)
+    charges, lag, held_residual = held_charges(columns, params)
     step = tone_step(params)
+    response = iirmap.tone_response(window_map.matrix, charges, step, lag)
+    figures["gain_db"] = 20 * math.log10(abs(response.wanted) / amplitude)
+    figures["sideband_db"] = response.sideband_db()
+    figures["image_running_db"] = iirmap.image_rejection_db(window_map.matrix, charges, step, lag)
+    balanced = np.array([charges[0], 1j * charges[0]])
+    figures["map_sideband_db"] = iirmap.tone_response(window_map.matrix, balanced, step).sideband_db()
+    centre, bandwidth = window_map.centre_and_bandwidth(params["window"])
+    figures["centre_khz"] = centre / 1e3
+    figures["bandwidth_khz"] = bandwidth / 1e3
+    figures["pole_magnitude"] = abs(window_map.pole)
+
+    # compare the centre fitted on the first and the last pairs
+    early = free_map(columns, params, pairs=slice(0, iirmap.MIN_PAIRS))
+    late = free_map(columns, params, pairs=slice(-iirmap.MIN_PAIRS, None))
+    spread = early.centre_and_bandwidth(params["window"])[0] - late.centre_and_bandwidth(params["window"])[0]
+    figures["centre_spread_khz"] = abs(spread) / 1e3
+    figures["map_residual_uv"] = window_map.rms_residual * 1e6
+    figures["held_residual_uv"] = held_residual * 1e6
+
+    # gain sampled after the boundary
+    # The tone's charge in the first nanoseconds of the next window is left out, about
+    # 0.1 % of the state.
+    state = iirmap.steady_state(window_map.matrix, charges, step)
     for delay in SAMPLE_DELAYS_NS:
-        values = boundary_values(columns, boundaries + delay * 1e-9)
-        fitted = lowif.fit(z_samples(values), step, sampler.pole)
-        suffix = "" if delay == 0 else "_" + f"{delay:g}ns".replace(".", "p")
-        figures["gain_db" + suffix] = fitted.gain_db(amplitude)
-        if delay == 0:
-            figures["sideband_db"] = fitted.sideband_db()
-            centre, bandwidth = fitted.centre_and_bandwidth(window)
-            figures["centre_khz"] = centre / 1e3
-            figures["bandwidth_khz"] = bandwidth / 1e3
-            figures["fit_residual_mv"] = fitted.rms_residual * 1e3
-            figures["fit_windows"] = float(boundaries.size)
+        delayed = free_map(columns, params, delay * 1e-9)
+        wanted, _ = iirmap.z_parts(delayed.matrix @ state)
+        figures["gain_db_" + f"{delay:g}ns".replace(".", "p")] = 20 * math.log10(abs(wanted) / amplitude)
+
+    # steady swing: tone, one window's charge and the DC state, plus the mean's error
+    offset = window_map.steady_offset()
+    common = abs(mean[running][-1] - columns["vcmo"][running][-1])
+    steady = max(np.abs(response.state) + np.abs(charges) + np.abs(offset)) / 2 + common
+    figures["swing_steady_v"] = float(steady)
+    figures["swing_seen_v"] = float(seen)
+    figures["swing_max_v"] = float(max(seen, steady))
     return figures
 
 

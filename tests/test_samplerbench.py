@@ -1,0 +1,138 @@
+"""Sampler bench figures from synthetic records"""
+
+import math
+import os
+
+import numpy as np
+import pytest
+
+from putsinc import iirmap, records, samplerbench
+from putsinc.reference import Sampler
+from synthetic_records import BALANCED, PARAMS, VCMO, synthetic_record
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def true_sideband_db(matrix, charges, lag=(0j, 0j), windows=4000):
+    """Mirror of a long running recursion, fitted once its transient has gone"""
+    step = 2 * math.pi * PARAMS["tone_hz"] * PARAMS["window"]
+    state = np.zeros(2)
+    z = []
+    for k in range(windows):
+        phase = step * k
+        state = matrix @ state + np.real(charges * np.exp(1j * phase))
+        sampled = state + np.real(np.asarray(lag) * np.exp(1j * phase))
+        z.append(complex(sampled[0], -sampled[1]))
+    index = np.arange(windows // 2, windows)
+    step_wrapped = math.remainder(step, 2 * math.pi)
+    basis = np.column_stack([np.exp(1j * step_wrapped * index), np.exp(-1j * step_wrapped * index)])
+    (wanted, mirror), *_ = np.linalg.lstsq(basis, np.array(z)[index], rcond=None)
+    return 20 * math.log10(abs(wanted) / abs(mirror)), abs(wanted)
+
+
+def test_balanced_record_gives_reference_figures():
+    columns, params = synthetic_record()
+    figures = samplerbench.analyse(columns, params)
+    print("sampler figures:", {name: round(value, 3) for name, value in figures.items()})
+    expected = iirmap.tone_response(iirmap.matrix_from_parts(Sampler().pole), BALANCED,
+                                    samplerbench.tone_step(params))
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(abs(expected.wanted) / 0.1), abs=0.01)
+    assert figures["sideband_db"] > 100
+    assert figures["centre_khz"] == pytest.approx(87.54, rel=2e-3)
+    assert figures["bandwidth_khz"] == pytest.approx(160.6, rel=5e-3)
+    assert figures["startup_ns"] == pytest.approx(1000, abs=0.5)
+
+
+@pytest.mark.parametrize("target_db", [30, 45, 60])
+def test_mirror_from_charge_imbalance(target_db):
+    # a Q gain error of 2 x 10^(-target/20) leaves a mirror near the target
+    ratio = 1 + 2 * 10 ** (-target_db / 20)
+    charges = np.array([0.03, 0.03j * ratio])
+    matrix = iirmap.matrix_from_parts(Sampler().pole)
+    truth, _ = true_sideband_db(matrix, charges)
+    figures = samplerbench.analyse(*synthetic_record(matrix, charges, offset=(2e-4, -1e-4)))
+    print(f"target {target_db} dB: truth {truth:.2f} dB, read {figures['sideband_db']:.2f} dB")
+    assert figures["sideband_db"] == pytest.approx(truth, abs=0.1)
+    assert abs(truth - target_db - 7.6) < 3
+
+
+@pytest.mark.parametrize("target_db", [30, 45, 60])
+def test_mirror_from_map(target_db):
+    # a mirror part beta of the map alone, with balanced charges
+    mirror = 0.186 * 10 ** (-target_db / 20)
+    matrix = iirmap.matrix_from_parts(Sampler().pole, mirror * np.exp(0.4j))
+    truth, _ = true_sideband_db(matrix, BALANCED)
+    figures = samplerbench.analyse(*synthetic_record(matrix))
+    print(f"target {target_db} dB: truth {truth:.2f} dB, read {figures['sideband_db']:.2f} dB, "
+          f"map alone {figures['map_sideband_db']:.2f} dB")
+    assert figures["sideband_db"] == pytest.approx(truth, abs=0.1)
+    assert figures["map_sideband_db"] == pytest.approx(truth, abs=0.1)
+    assert truth == pytest.approx(target_db, abs=1.0)
+
+
+def test_lag_at_the_boundary_counts():
+    # a lag on Q alone is a Q gain error at the sample
+    matrix = iirmap.matrix_from_parts(Sampler().pole)
+    lag = (0j, 0.001j)
+    truth, wanted = true_sideband_db(matrix, BALANCED, lag)
+    figures = samplerbench.analyse(*synthetic_record(matrix, lag=lag))
+    assert figures["sideband_db"] == pytest.approx(truth, abs=0.1)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(wanted / 0.1), abs=0.01)
+
+
+def test_doubled_charges_read_six_db_more():
+    single = samplerbench.analyse(*synthetic_record())
+    double = samplerbench.analyse(*synthetic_record(charges=2 * BALANCED))
+    assert double["gain_db"] - single["gain_db"] == pytest.approx(6.02, abs=0.01)
+
+
+def test_swapped_quadrature_reads_as_mirror():
+    columns, params = synthetic_record(charges=np.array([0.03, 0.03j * 1.01]))
+    columns["oqp"], columns["oqn"] = columns["oqn"], columns["oqp"]
+    columns["sqp"], columns["sqn"] = columns["sqn"], columns["sqp"]
+    figures = samplerbench.analyse(columns, params)
+    assert figures["sideband_db"] < -20
+    assert figures["centre_khz"] == pytest.approx(-87.54, rel=2e-3)
+
+
+def test_swing_takes_the_worst_output():
+    # a differential bump keeps the mean, so start-up stays where it was
+    columns, params = synthetic_record(charges=0.01 * BALANCED)
+    running = (columns["time"] > 3e-6) & (columns["time"] < 4e-6)
+    for first, second in (("oip", "oqn"), ("oqn", "oip")):
+        bumped = dict(columns)
+        for name, size in ((first, 0.3), (second, 0.25)):
+            partner = {"oip": "oin", "oqn": "oqp"}[name]
+            bumped[name] = bumped[name] + size * running
+            bumped[partner] = bumped[partner] - size * running
+        seen = samplerbench.analyse(bumped, params)["swing_seen_v"]
+        assert seen == pytest.approx(0.3, abs=0.005)
+
+
+def test_late_start_up_fails():
+    with pytest.raises(ValueError):
+        samplerbench.analyse(*synthetic_record(settle=5.6e-6))
+
+
+def test_held_output_out_of_range_fails():
+    columns, params = synthetic_record()
+    late = columns["time"] > params["start"] + 50 * params["window"]
+    columns["oip"] = columns["oip"] + 0.5 * late
+    with pytest.raises(ValueError):
+        samplerbench.analyse(columns, params)
+
+
+def test_deck_with_other_held_windows_fails():
+    columns, params = synthetic_record()
+    params["held_windows"] = 6
+    with pytest.raises(ValueError):
+        samplerbench.analyse(columns, params)
+
+
+def test_missing_and_garbled_records_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        records.read_columns(str(tmp_path / "none.dat"), samplerbench.OUTPUTS)
+    with pytest.raises(ValueError):
+        records.read_columns(os.path.join(CASES, "garbled.dat"), ("a", "b"))
+    with pytest.raises(KeyError):
+        records.read_params(os.path.join(CASES, "deck_without_params.sp"), samplerbench.PARAMS)
