@@ -34,7 +34,7 @@ xcn vbn vss cap_cmim w=26u l=26u                   ; 1 pF, dominant pole of the 
 .ends gm_bias
 
 .subckt gm_side in out sense x vref vbn vbt vctl vdd vss
-xrin in x vss rppd w=1u l=22.94u                   ; 6.0 kohm, sets the conversion gain
+xrin in x vss rppd w=1u l=21.45u                   ; 5.6 kohm, sets 14 dB of conversion gain at tt
 xrtop vdd x vss rppd w=1u l=61.64u                 ; 16 kohm, 25 uA at vdd/3, quieter than a PMOS source
 xmcg out gate x x sg13_lv_pmos w=38u l=0.25u ng=8  ; gm/ID 20, low Vsg keeps gate above 0.2 V at slow
 
