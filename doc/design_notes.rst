@@ -63,6 +63,12 @@ it at the three corners (bench ``im3``), so the rppd carries under 1 uA of DC.
   fixed sink.
 * Twice the amplifier current cut the local loop's phase margin to 53.8 degrees. The
   compensation capacitor went from 50 to 180 fF.
+* The conversion gain read 13.43 dB at tt on the running measurement (bench ``sampler``),
+  0.43 dB above the floor of ``function_typical``. The input rppd went from 6.0 to
+  5.6 kohm, which raises the gain by 0.59 dB. IM3 moved from -56.5 to -54.9 dBc at tt
+  (-54.3 at slow, -55.2 at fast, bench ``im3``), the local loop's margin from 67.4 to 68.0
+  degrees at tt (``gm_loop``), and the dynamic range at 85 C from 71.9 to 72.1 dB at tt and
+  from 72.5 to 72.8 dB at slow (``noise``).
 * The ``vctl`` search of the ``im3`` bench lost its values between operating points,
   because every ``op`` opens a new plot. The search now keeps them in plain variables, and
   the ``noise`` bench sweeps ``vctl`` once with ``dc`` and takes the zero crossing.
@@ -72,8 +78,11 @@ Opamp, CMFB and bias
 
 The opamp is a PMOS-input folded cascode with a PMOS common-source second stage and
 Miller compensation (1.0 pF with a 2.9 kohm rppd nulling resistor). The CMFB amplifier is
-a five-transistor OTA with a self-cascoded NMOS pair, loaded by an rhigh and 8 pF in series
-so that the loop is proportional-integral with a zero near 110 kHz.
+a current-mirror OTA. Its NMOS pair feeds two PMOS diodes, one copied straight to ``vctl``
+and the other through an NMOS mirror, so ``vctl`` does not depend on the pair's common
+source. It is loaded by a 325 kohm rppd and 4.5 pF in series, so that the loop is
+proportional-integral with a zero near 110 kHz. The crossover is 0.67 to 0.86 MHz with 71.4
+to 72.4 degrees of margin (bench ``cmfb_loop``), and the block draws 27 to 32 uA.
 
 * A telescopic first stage into an NMOS second stage gave 69 dB of gain at tt and 60 dB at
   fast, because the first-stage output sat at an NMOS Vgs and pushed the cascoded mirror
@@ -93,6 +102,26 @@ so that the loop is proportional-integral with a zero near 110 kHz.
 * The plain CMFB OTA had a DC gain of about 20 at fast, which left 15 mV of common-mode
   error and 4.3 us of start-up. Self-cascoding the pair and lengthening the mirror brought
   this to 6.8 mV and 3.9 us.
+* The self-cascoded OTA still gave 4.6 us of whole-sampler start-up at fast. At fast the
+  pair's common source sat at 0.45 V and ``vctl`` at 0.51 to 0.56 V, so the upper half of
+  the self-cascode was in triode (gds of 30 uS against 3.8 uS at tt), and the loop gain at
+  10 Hz was 78 dB against 99 dB at tt. The PI capacitor wound up to 0.85 V during the slew,
+  against 0.54 V settled, and the weak loop took until 4.6 us to bring the 57 mV overshoot
+  within 20 mV. With the pair's inputs shifted down by an ideal 0.1 V, the ``cmfb_loop``
+  start-up at fast went from 3.86 to 3.34 us. The current-mirror OTA keeps the pair drains
+  at a PMOS diode, 0.24 V or more above the tail.
+* The rhigh of the PI load is 123 kohm at fast and 274 kohm at slow, so the crossover ran
+  from 324 kHz (fast) to 904 kHz (slow), and no value could raise fast to about 0.7 MHz
+  without taking slow above 1 MHz. An rppd load varies by only 1.2 times over the corners.
+* A 2/2 um NMOS mirror at the output left ``nm`` 0.29 V below ``vctl`` at tt, and the
+  copies' channel-length modulation gave -6.1 mV of common-mode error there. A 1/7 um
+  mirror brings it to -1.7 to -0.6 mV over the corners.
+* With a 10/2 um pair and a 200 kohm rppd load, the start-up at slow grew from 2.49 to
+  3.30 us, because the full tail current lifted ``vctl`` only 0.7 V above the PI capacitor
+  and ``vctl`` reached its top late. A 5/4 um pair (lower gm/ID, same area) with 325 kohm
+  keeps the crossover and lifts ``vctl`` to its top at once. Over 16 mismatch samples at tt
+  the offset has a sigma of 1.6 mV, against 1.2 mV for the self-cascoded OTA. A 2.5/2 um
+  pair gave 2.8 mV, and 2/2 um PMOS mirrors gave 1.9 mV.
 * The bias copies were 11 % high from channel-length modulation. Self-cascoded sinks bring
   this to 3.6 %.
 
@@ -139,23 +168,143 @@ Whole sampler
 * The same bench first failed on a singular-matrix warning at the fast corner that gmin
   stepping had already recovered (seed 2). Such a warning no longer stops it. A missing or
   garbled record, an ngspice error or an output out of range still does.
-* The fitted IIR centre moves with the span of windows that the fit uses. On the tt record
-  with a -100 ps Q stretch it read 82.2 to 90.8 kHz for spans of 18 to 24 windows, while the
-  gain moved by 0.3 dB and the mirror by 2 dB. The corner figures of ``pole_centre`` (83.5 to
-  91.4 kHz) therefore lie within the fit's own spread of the 83.2 to 91.9 kHz rows, and a
-  longer record is needed before those rows mean more than a coarse check.
+* The start-up figure falls on window boundaries, because its last excursion past 20 mV is
+  a rotation glitch on an error of about 15 mV. At tt it read 2340 to 2980 ns for the same
+  circuit with other trim codes or a planted Q stretch (``make qphase`` runs), against the
+  5000 ns limit.
+* The first ``sampler`` bench fitted tone, mirror, offset and a free IIR transient to the
+  10 to 24 boundary samples after start-up, a quarter of one 87.5 kHz cycle, and the tone
+  traded with the transient. On the tt record with a -100 ps Q stretch the centre read
+  82.2 to 90.8 kHz for spans of 18 to 24 windows. After the CMFB change (opamp, CMFB and bias), the slow
+  corner's centre read 80.4 kHz (83.5 kHz before) on the same 21 windows, while a 60-window
+  record gave 88.7 to 89.2 kHz for both versions. The bench now reads parts that cannot
+  trade (running measurement, below).
+
+Running measurement
+~~~~~~~~~~~~~~~~~~~
+
+The ``sampler`` bench takes three parts from one record, and none of them can trade with
+another:
+
+* the one-window map M, fitted to 11 pairs of boundary states of a free response, with
+  rotation running and the tone off;
+* the window charges G of the tone, from four held windows at input phases of 0, 90, 180
+  and 270 degrees, read across the feedback capacitors;
+* the summing nodes' lag S at the boundary, from the same held windows.
+
+With x = [I, Q] across the feedback capacitors, x[k+1] = M x[k] + Re(G exp(j phi[k])) + c,
+where phi[k] is the tone's phase at the start of window k, and the outputs at a boundary
+are x plus Re(S exp(j phi)). These give the steady wanted tone and its mirror on Z
+(``gain_db``, ``sideband_db``) and the leak of the image tone onto the wanted channel
+(``image_running_db``), whose window charges are taken equal to the wanted tone's. The
+pole rows read the rotation-symmetric part of M, and ``map_sideband_db`` is the mirror that
+M alone leaves with balanced charges. ``centre_spread_khz`` compares the centres fitted on
+the first and the last 10 pairs. Synthetic records recover mirrors of 30, 45 and 60 dB
+within 0.1 dB, whether they come from a charge imbalance or from M
+(``tests/test_samplerbench.py``).
+
+The first runs of the new bench (tt, slow and fast, on the netlists before the gain and
+CMFB changes, with 13 pairs in the map) gave these parts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pole magnitude
+     - Centre, spread (kHz)
+     - ``map_sideband_db``
+     - Q/I across CF
+     - Lag on I, Q (% of G)
+     - ``sideband_db``
+     - ``image_running_db``
+   * - tt
+     - 0.92234
+     - 88.23, 0.035
+     - 63.3
+     - 1.0009, +0.06 deg
+     - 7.6, 13.4
+     - 42.3
+     - 43.0
+   * - slow
+     - 0.92242
+     - 88.20, 0.037
+     - 75.5
+     - 1.0008, +0.09 deg
+     - 4.5, 11.5
+     - 44.4
+     - 45.4
+   * - fast
+     - 0.92235
+     - 88.00, 0.039
+     - 57.6
+     - 1.0007, +0.04 deg
+     - 8.7, 13.6
+     - 42.4
+     - 41.9
+
+The pole now holds to 0.04 kHz whichever pairs are fitted, where the free fit moved by
+8 kHz.
+
+* The mirror of the wanted tone and the running image rejection (42 to 45 dB) are set by
+  the summing nodes' lag at the sample. M alone leaves 58 to 75 dB, and the long record
+  below shows the running window charges within 0.1 % and 0.4 degree of the held ones, so
+  neither the rotation nor charge lost to the dump path during the make explains it. At a
+  boundary the Q integrators have just taken the last tap of ph3, and their opamps still
+  owe 11 to 14 % of a window's charge, against 4.5 to 8.7 % on I, whose last tap ended
+  5 ns earlier. At tt the state across the feedback capacitors has Q/I = 1.0016 and
+  -0.06 degree, and the sampled outputs have 0.988 and -0.56 degree. This is the 1.5 % Q
+  shortfall that the first trim test saw between the held and the running figures. The
+  held ``imagetrim`` bench reads the charges across the feedback capacitors and cannot see
+  it. No fix is in the design yet. Three are possible, none of them tried: a faster
+  integrator, a later sample with a later rotation make, or a production trim that reads
+  the sampled outputs with rotation running. Each changes the architecture. The miss is
+  listed as ``running_image`` in signoff/pending.
+
+``make running`` checks the combination once on a long record. It runs 100 windows of the
+wanted tone from a settled start (``.ic``), then the same free response and held windows.
+It reads the tone and its mirror straight from the outputs, with the transient's poles
+taken from M, and it fits the running window charges, x[k+1] - M x[k], window by window.
+At tt, on the netlists of this commit (70 CPU minutes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reading
+     - ``gain_db``
+     - ``sideband_db``
+     - ``image_running_db``
+     - Q/I of the window charges
+   * - Outputs, straight from the record
+     - 13.98
+     - 43.3
+     -
+     -
+   * - M with the held charges (as the ``sampler`` bench)
+     - 14.00
+     - 41.1
+     - 44.5
+     - 1.0008, +0.06 deg
+   * - M with the running charges
+     - 13.98
+     - 42.8
+     - 44.5
+     - 0.9994, +0.49 deg
+
+The ``sampler`` bench's reading holds the gain within 0.02 dB of the record and reads the
+mirror 2.2 dB low, on the safe side. The running window charges differ from the held ones
+by 0.14 % of gain and 0.42 degree of phase, which is the rotation's own effect on the
+charges, and it moves the image rejection by less than 0.1 dB. A constant G fits the 100
+running windows to 65 uV rms against 38.5 mV a window.
 
 Trim test with a planted Q-phase lengthening
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make qphase`` lengthens both Q phases by 100 ps (50 ps at each end) or shortens them by
-the same, through the bench stimulus. ``imagetrim`` then picks a code at tt (first mismatch
-seed), and the ``sampler`` bench runs without mismatch at code 8 and at that code, once with the wanted tone
-(50.0875 MHz) and once with the image tone (49.9125 MHz). The running image rejection is the
-wanted tone's gain over the image tone's leak onto +87.5 kHz, with the image record's pole
-held at the one fitted on the wanted record (``samplerbench.running_image_rejection_db``),
-because the image tone hardly excites the pole. The mirror is the sampler bench's own
-``sideband_db``. All figures come from the schematic at tt.
+the same, through the bench stimulus. ``imagetrim`` then picks a code at tt on the nominal
+die, and the ``sampler`` bench runs on the same die at code 8 and at that code. The running
+image rejection is the sampler bench's ``image_running_db``, and the mirror its
+``sideband_db``. All figures come from the schematic at tt, on the netlists with the
+5.6 kohm input rppd and the current-mirror CMFB amplifier.
 
 .. list-table::
    :header-rows: 1
@@ -167,51 +316,41 @@ because the image tone hardly excites the pole. The mirror is the sampler bench'
      - Running image rejection, code 8 / chosen (dB)
      - Mirror, code 8 / chosen (dB)
    * - -100 ps
-     - 0.9836
+     - 0.9840
      - 11
-     - 41.6 / 50.1
-     - 32.6 / 39.5
-     - 39.8 / 39.8
+     - 41.9 / 49.0
+     - 37.2 / 46.4
+     - 40.6 / 40.5
    * - +100 ps
-     - 1.0157
+     - 1.0159
      - 5
      - 42.1 / 49.1
-     - 43.2 / 32.3
-     - 38.1 / 38.9
+     - 49.0 / 41.5
+     - 40.1 / 41.9
 
 The held measurement sees the planted error as the ring model predicts (1.6 % of gain for
-100 ps), and the trim brings it to 49 to 50 dB. The running sampler does not follow. It
-behaves as if its Q gain were about 1.5 % below what the held window charges show, so the
-trim helps the shortened case by 6.9 dB and hurts the lengthened case by 10.9 dB, and the
-held and running figures differ by 1 to 17 dB. The running figures also depend on the span
-of windows: starting the fit 4 to 12 windows later raised them by up to 4 dB, with the same
-signs of change. The test asked for at least 15 dB of improvement and agreement within
-1 dB, so it is a listed miss (``running_image`` in signoff/pending).
+100 ps), and the trim brings it to 49 dB. The running figures follow the lag at the sample
+(running measurement, above). The sampled Q is about 1.2 % short, so the lengthened case
+starts near balance and the trim moves it away by 7.5 dB, while the shortened case gains
+9.2 dB. The test asks for at least 15 dB of improvement and agreement within 1 dB, so it
+stays a listed miss (``running_image`` in signoff/pending). The first run of this test, on
+the earlier free fit, read 32.6 / 39.5 and 43.2 / 32.3 dB running, with the same pattern.
 
-The likely cause is the rotation itself. The new rotating capacitors make 0.3 ns after the
-boundary, during ph0, when the I integrators are tied to the transconductor. The charge
-step of the make lifts each summing node by tens of millivolts for a few nanoseconds, and
-through the on steering switch it drives current into the dump path of the I switches
-only, so the I integrators lose a share of charge that the Q integrators keep. A fix that
-keeps the plan's timing is to make the capacitors that join a Q integrator during ph0 and
-those that join an I integrator during ph1, which needs separate rotation lines for the I
-and Q positions and is therefore a change of the architecture. The cause has not been
-confirmed by a run yet.
-
-Two more facts came out of the same runs. The held Q/I ratio moved by 0.75 % for each code
-step at tt (code 8 to 11 on seed 1: 1.0003 to 1.0229), against 0.518 % in the DC bench
-``trimslice``, so the code choice, which assumes the DC step, overshoots by about half. The
-mirror of the wanted tone stays near 40 dB in every run, which the same rotation asymmetry
-would explain.
+The held Q/I ratio moved by 0.76 % for each code step in these runs (1.0159 to 0.9930 over
+three codes, and 0.9840 to 1.0070), against 0.518 % in the DC bench ``trimslice``, so the
+code choice, which assumes the DC step, overshoots by about half and leaves 0.7 % of gain
+error.
 
 CPU time
 --------
 
 One microsecond of the whole sampler costs about 170 s of CPU at tt with the default
-tolerance. The table gives the user CPU of one run of each bench, from ``signoff sim`` runs
-of this commit's netlists, on one core with other runs beside it. The whole-sampler figures
-at slow and fast were taken with up to 16 runs sharing 8 cores and are wall-clock bound, so
-only tt is given for them.
+tolerance on a quiet machine, and about 230 s when eight runs share the 8 cores. The table
+gives the CPU of one run of each bench. The sampler row comes from the whole ``signoff run``
+of this commit, with about nine runs sharing 8 cores. The other rows come from
+``signoff sim`` runs of the first cut's netlists, on one core with other runs beside it, and
+the whole-sampler benches at slow and fast were wall-clock bound there, so only tt is given
+for them.
 
 .. list-table::
    :header-rows: 1
@@ -220,8 +359,12 @@ only tt is given for them.
      - tt (s)
      - slow (s)
      - fast (s)
-   * - sampler (34 windows from the supply ramp)
-     - 988
+   * - sampler (52 windows: ramp, free response, held windows)
+     - 1927
+     - 1941
+     - 1810
+   * - running (``make running``, 124 windows from a settled start), this commit
+     - about 4300
      -
      -
    * - imagetrim, one seed, about 280 s a step (one step at tt, two at slow and fast)
@@ -266,6 +409,7 @@ only tt is given for them.
      - 17
 
 The whole ``signoff run`` is about 9 imagetrim runs (two steps at slow and fast, one at tt
-where the code stays 8), 3 sampler runs, 3 alias runs and the block benches, close to 150
-CPU minutes, or 20 to 25 minutes on 8 cores, with the planted fault adding three
-``rotswitch`` runs.
+where the code stays 8), 3 sampler runs, 3 alias runs and the block benches, with the
+planted fault adding three ``rotswitch`` runs. The three sampler runs set its length. The
+run of this commit took 35.5 minutes for its rows on 8 cores, with one ``make running``
+beside it. That is past the 30 minutes that CI aims at.

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
 specification and the plan. They worked concrete cases through it and recomputed its
 budgets. A second reading of the plan added four cases on the trim and the noise budget
-(rows 11 to 14). Each row below gives the failing case, its severity, the fix that the
-design carries, and the test or run in this project that covers it.
+(rows 11 to 14). The first cut was then run with its own netlists and read as a design,
+which added rows 15 to 17. Each row below gives the failing case, its severity, the fix
+that the design carries, and the test or run in this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -26,8 +27,9 @@ design carries, and the test or run in this project that covers it.
        -2, -1, +1 and +2 %, running image after trim at least 45 dB) and
        ``test_held_and_running_agree``. Bench ``imagetrim`` (``irr_db``). ``make qphase``
        ran the transistor test with a planted Q-phase change of each sign (design notes,
-       trim test). The held figures follow the trim, but the running ones do not, so this
-       test is a listed miss (``running_image`` in signoff/pending).
+       trim test). The held figures follow the trim, but the running ones follow the
+       summing nodes' lag at the sample (row 16), so this test is a listed miss
+       (``running_image`` in signoff/pending).
    * - 2. The transconductor noise budget cannot be met with DC in the rppd and a sink under
        the held node (66.3 to 67.9 dB against 66 dB), and FIR folding was left out.
      - serious
@@ -116,3 +118,32 @@ design carries, and the test or run in this project that covers it.
        through it.
      - Bench ``trimslice`` (row ``dump_path``). Bench ``noise`` and
        ``tests/test_noisebudget.py``: ``test_low_dump_path_dominates``.
+   * - 15. The sampler bench's low-IF fit is ill-conditioned. After start-up it saw 10 to
+       20 windows, a quarter of one 87.5 kHz cycle, and fitted tone, mirror, offset and a
+       free transient. At one condition it read a 40.4 kHz pole and a 29.5 dB mirror, while
+       a free response of the same circuit gave a pole of magnitude 0.9225 at 87.8 kHz and
+       a 65 dB mirror.
+     - serious
+     - Running figures come from parts that cannot trade: the one-window map M from a free
+       response, and the window charges and the summing nodes' lag from held windows, all
+       in one record of the ``sampler`` bench.
+     - ``tests/test_samplerbench.py``: synthetic records with mirrors of 30, 45 and 60 dB,
+       from a charge imbalance and from M. ``make running``: 100 windows from a settled
+       start, read straight from the outputs and through M (design notes, running
+       measurement).
+   * - 16. The dump path does not explain the running image miss. The free response gave
+       a 62 dB mirror with the dump selects as built and 60.5 dB with every dump select
+       off.
+     - serious
+     - The new measurement found the cause, the summing nodes' lag at the boundary sample,
+       which the held window charges do not see. The trim test was redone on the new
+       measurement. The lag itself is not fixed yet.
+     - ``make qphase`` and ``make running`` (design notes). Listed as ``running_image`` in
+       signoff/pending.
+   * - 17. Thin margins. Start-up took 4.58 us at fast against 5 us, and the gain was
+       13.44 dB at tt against the 13 dB floor.
+     - minor
+     - A current-mirror CMFB amplifier with an rppd PI load, and a 5.6 kohm input rppd
+       that sets 14 dB at tt.
+     - Rows ``startup``, ``function_typical`` and ``cmfb_phase_margin`` at every corner.
+       The crossing runs are listed as open.

@@ -57,21 +57,22 @@ layout, and no model exists yet.
 
 | Row | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
-| function_typical, function | sampler.gain_db (dB) | 13.44 | 12.18 | 14.96 | 13 to 15 at tt, 11 to 17 |
-| sideband | sampler.sideband_db (dB) | 40.6 | 41.2 | 39.5 | at least 30 |
-| startup | sampler.startup_ns (ns) | 2981 | 2491 | 4581 | at most 5000 |
-| power | sampler.power_mw (mW) | 2.38 | not run | not run | at most 15 at tt |
-| pole_centre (own) | sampler.centre_khz (kHz) | 88.7 | 83.5 | 91.4 | 83.2 to 91.9 |
-| pole_bandwidth (own) | sampler.bandwidth_khz (kHz) | 155.4 | 156.9 | 154.2 | 152.6 to 168.6 |
-| output_swing (own) | sampler.swing_max_v (V) | 0.217 | 0.193 | 0.272 | at most 0.36 |
-| image_rejection | imagetrim.irr_db (dB), 3 seeds | 65.2 to 77.6 | 61.4 to 64.5 | 63.3 to 79.8 | at least 35, stretch 45 |
-| image_rejection_pretrim | imagetrim.irr_pretrim_db (dB), 3 seeds | 65.2 to 77.6 | 66.5 to 85.6 | 64.1 to 80.5 | printed |
-| alias_suppression | alias.suppression_db (dB) | 37.4 | 37.2 | 37.4 | at least 30 |
-| im3 | im3.im3_dbc (dBc) | -56.5 | -55.9 | -56.7 | at most -45 |
-| dynamic_range | noise.dr_db (dB), at 85 C | 71.9 | 72.5 | not run | at least 66 |
-| integrator_phase_margin | integrator_loop.pm_deg | 69.0 | 63.5 | 65.8 | at least 55 |
-| cmfb_phase_margin | cmfb_loop.pm_deg | 75.0 | 73.0 | 70.4 | at least 55 |
-| gm_phase_margin | gm_loop.pm_deg | 67.4 | 64.2 | 69.7 | at least 55 |
+| function_typical, function | sampler.gain_db (dB) | 14.00 | 12.62 | 15.58 | 13 to 15 at tt, 11 to 17 |
+| sideband | sampler.sideband_db (dB) | 41.4 | 43.4 | 41.9 | at least 30 |
+| startup | sampler.startup_ns (ns) | 2821 | 2396 | 2341 | at most 5000 |
+| power | sampler.power_mw (mW) | 2.38 | 1.89, not judged | 2.89, not judged | at most 15 at tt |
+| pole_centre (own) | sampler.centre_khz (kHz) | 88.32 | 88.29 | 88.06 | 83.2 to 91.9 |
+| pole_bandwidth (own) | sampler.bandwidth_khz (kHz) | 160.62 | 160.55 | 160.71 | 152.6 to 168.6 |
+| output_swing (own) | sampler.swing_max_v (V) | 0.271 | 0.235 | 0.324 | at most 0.36 |
+| none, printed | sampler.image_running_db (dB), code 8 | 44.2 | 46.3 | 42.5 | none |
+| image_rejection | imagetrim.irr_db (dB), 3 seeds | 64.2 to 71.7 | 59.8 to 64.7 | 64.1 to 74.4 | at least 35, stretch 45 |
+| image_rejection_pretrim | imagetrim.irr_pretrim_db (dB), 3 seeds | 64.2 to 71.7 | 65.3 to 80.9 | 64.0 to 72.3 | printed |
+| alias_suppression | alias.suppression_db (dB) | 37.3 | 37.2 | 37.4 | at least 30 |
+| im3 | im3.im3_dbc (dBc) | -55.0 | -54.3 | -55.2 | at most -45 |
+| dynamic_range | noise.dr_db (dB), at 85 C | 72.1 | 72.8 | not judged | at least 66 |
+| integrator_phase_margin | integrator_loop.pm_deg | 68.8 | 63.5 | 65.7 | at least 55 |
+| cmfb_phase_margin | cmfb_loop.pm_deg | 72.4 | 72.3 | 71.5 | at least 55 |
+| gm_phase_margin | gm_loop.pm_deg | 68.0 | 64.7 | 70.4 | at least 55 |
 | overlap_min, overlap_max (own) | phdrv.overlap_min_ps (ps) | 45.7 | 52.2 | 41.1 | 20 to 80 |
 | gate_edge (own) | phdrv.edge_ps (ps) | 44.6 | 53.7 | 37.6 | at most 100 |
 | rotation_switch (own) | rotswitch.ron_cr_ns (ns) | 4.07 | 10.73 | 2.60 | at most 20 |
@@ -79,11 +80,13 @@ layout, and no model exists yet.
 | dump_path (own) | trimslice.dump_path_kohm (kohm) | 12.3 | 15.6 | 13.9 | at least 10 |
 | rppd_noise (own) | noise.rppd_noise_ratio | 1.00 | 1.00 | 1.00 | 0.9 to 1.1 |
 
-The `image_rejection` rows are the held measurement that the specification defines. A test
-with a planted Q-phase error (`make qphase`, design notes) shows that the running sampler
-carries about 1.5 % of Q gain error that the held window charges do not show, so its running
-image rejection at tt was 32 to 43 dB in those runs, and the mirror of the wanted tone stays
-near 40 dB. That test is a listed miss in `signoff/pending`.
+The `image_rejection` rows are the held measurement that the specification defines, from
+the window charges across the feedback capacitors. The sampled outputs see less, because
+at a window boundary the Q opamps still owe about 13 % of the last window's charge and the
+I opamps about 8 %. The running image rejection at the outputs (`image_running_db`, without
+mismatch at code 8) is therefore 42.5 to 46.3 dB, and a code chosen from the held charges
+does not follow it. The trim test with a planted Q-phase error (`make qphase`, design notes)
+is a listed miss in `signoff/pending` for this reason.
 
 The model and logic rows have no bench yet. `model_gain` and the logic rows stand in
 `signoff/pending`, and the stretch row `model_sndr` is printed as not measured.
@@ -95,7 +98,8 @@ and each slice goes to the Q integrator when its trim bit is high and to the dum
 `vgnd` when it is low. Every I switch carries the same slices wired to code 8, so code 8
 matches I, code 0 is -4 % and code 15 is +3.5 %. Because the trim acts on the window charge
 before the IIR, the imbalance of the window charges measured with rotation held gives the
-image rejection of the running sampler.
+image rejection of the running integrators' state. The outputs sampled at a boundary add the
+opamps' lag, which the held measurement does not see (Results).
 
 The `imagetrim` bench measures the window charges of a 50 MHz tone at input phases of 0, 90,
 180 and 270 degrees, at 27 C and 1.2 V with code 8, and takes half the difference of each
@@ -106,6 +110,25 @@ and holds it at the corner's own supply and temperature. `irr_pretrim_db` is the
 rotation on, because a tester has no `.ic` and held integrators drift into clipping, and
 recover the window charges from the settled I and Q through the known pole. That procedure
 is not built yet.
+
+## Running measurement
+
+The `sampler` bench runs one record of 52 windows. From the supply ramp to window 32 the
+wanted tone (50.0875 MHz, 100 mV peak) runs with rotation, which gives start-up, power and
+the swing seen. From window 32 to 44 the tone is off and rotation runs, and the free
+response gives the one-window map M of I and Q by least squares. From window 44 rotation is
+held and the tone returns at input phases of 0, 90, 180 and 270 degrees, and the second
+window at each phase gives the window charges G across the feedback capacitors and the lag
+S that the summing nodes still hold at the boundary. The steady outputs at a boundary then
+follow from M, G and S, which gives `gain_db`, `sideband_db` and the running image
+rejection `image_running_db` (the image tone's window charges are taken equal to the wanted
+tone's). The pole rows read the rotation-symmetric part of M. `swing_max_v` is the larger
+of the excursion seen after start-up and the steady excursion that M and G predict, because
+the tone has not settled by window 32.
+
+`make running` checks this once, outside CI. It runs 100 windows of the wanted tone from a
+settled start, reads the tone and its mirror straight from the outputs with the transient's
+poles taken from M, and fits the running window charges window by window.
 
 ## Use
 
@@ -123,8 +146,10 @@ Run the tests of the reference response, the models and every measurement:
     make test
 
 Other targets: `make bench BENCH=im3 CORNER=slow` runs one bench at one corner, `make signoff`
-runs the whole sign-off (about half an hour on 8 cores), and `make tables` rewrites the gm/ID
-tables. Python 3 with numpy and pytest (from PyPI, listed in `requirements.txt`), ngspice
+runs the whole sign-off, and `make tables` rewrites the gm/ID tables. Two checks run outside
+CI and are recorded in the design notes: `make running CORNER=tt` runs the long running
+record (about 90 CPU minutes), and `make qphase` runs the trim test with a planted Q-phase
+change of each sign (six runs, about 50 minutes on four cores). Python 3 with numpy and pytest (from PyPI, listed in `requirements.txt`), ngspice
 with the kit's OSDI models, and the IHP SG13G2 kit under `PDK_ROOT` are needed.
 
 ## Repository
