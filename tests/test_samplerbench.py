@@ -8,7 +8,7 @@ import pytest
 
 from putsinc import iirmap, records, samplerbench
 from putsinc.reference import Sampler
-from synthetic_records import BALANCED, PARAMS, VCMO, synthetic_record
+from synthetic_records import BALANCED, PARAMS, synthetic_record
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 

@@ -1,14 +1,11 @@
 """Figures of the long running record"""
 
-import argparse
 import cmath
 import math
-import os
-import sys
 
 import numpy as np
 
-from putsinc import heldbench, iirmap, lowif, records, samplerbench
+from putsinc import heldbench, iirmap, lowif, samplerbench
 
 PARAMS = samplerbench.PARAMS + ("tone_from",)
 MIN_TONE_WINDOWS = 100
@@ -83,16 +80,7 @@ def analyse(columns, params):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--folder", default=None, help="run folder (default: SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
-    folder = args.folder or records.run_folder()
-
-    print(f"runningbench: reading {folder}", file=sys.stderr, flush=True)
-    params = records.read_params(os.path.join(folder, "run.sp"), PARAMS)
-    columns = records.read_columns(os.path.join(folder, "running.dat"), samplerbench.OUTPUTS)
-    for name, value in analyse(columns, params).items():
-        records.print_figure(name, value)
+    samplerbench.post("runningbench", "running.dat", PARAMS, analyse, argv)
 
 
 if __name__ == "__main__":

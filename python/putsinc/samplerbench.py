@@ -138,17 +138,22 @@ def analyse(columns, params):
     return figures
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+def post(label, data_name, param_names, analyse_record, argv=None):
+    """Read one record of a running bench and print its figures"""
+    parser = argparse.ArgumentParser(description=f"{label} figures")
     parser.add_argument("--folder", default=None, help="run folder (default: SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     folder = args.folder or records.run_folder()
 
-    print(f"samplerbench: reading {folder}", file=sys.stderr, flush=True)
-    params = records.read_params(os.path.join(folder, "run.sp"), PARAMS)
-    columns = records.read_columns(os.path.join(folder, "sampler.dat"), OUTPUTS)
-    for name, value in analyse(columns, params).items():
+    print(f"{label}: reading {folder}", file=sys.stderr, flush=True)
+    params = records.read_params(os.path.join(folder, "run.sp"), param_names)
+    columns = records.read_columns(os.path.join(folder, data_name), OUTPUTS)
+    for name, value in analyse_record(columns, params).items():
         records.print_figure(name, value)
+
+
+def main(argv=None):
+    post("samplerbench", "sampler.dat", PARAMS, analyse, argv)
 
 
 if __name__ == "__main__":
