@@ -19,7 +19,7 @@ AGREEMENT_DB = 1.0
 
 
 def sim(bench, out, settings):
-    """One nominal signoff sim run at tt; returns the figures of its summary line"""
+    """Figures of the summary line of one nominal signoff sim run at tt"""
     command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", "0", "--out", out]
     command += [f"--at={name}={value}" for name, value in settings.items()]
     print("qphase: running", " ".join(command), flush=True)

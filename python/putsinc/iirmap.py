@@ -54,7 +54,7 @@ def matrix_from_parts(pole, mirror=0j):
 
 
 def fit_map(before, after):
-    """Fit after = M before + c by least squares; before and after are (n, 2) arrays"""
+    """Fit after = M before + c by least squares, for before and after of shape (n, 2)"""
     before = np.asarray(before, dtype=float)
     after = np.asarray(after, dtype=float)
     if before.shape != after.shape or before.ndim != 2 or before.shape[1] != 2:

@@ -128,7 +128,9 @@ the tone has not settled by window 32.
 
 `make running` checks this once, outside CI. It runs 100 windows of the wanted tone from a
 settled start, reads the tone and its mirror straight from the outputs with the transient's
-poles taken from M, and fits the running window charges window by window.
+poles taken from M, and fits the running window charges window by window. At tt it reads
+the gain within 0.02 dB of the `sampler` bench's figure, and a mirror 2.2 dB better than the
+bench's (design notes, running measurement).
 
 ## Use
 
