@@ -122,6 +122,10 @@ to 72.4 degrees of margin (bench ``cmfb_loop``), and the block draws 27 to 32 uA
   keeps the crossover and lifts ``vctl`` to its top at once. Over 16 mismatch samples at tt
   the offset has a sigma of 1.6 mV, against 1.2 mV for the self-cascoded OTA. A 2.5/2 um
   pair gave 2.8 mV, and 2/2 um PMOS mirrors gave 1.9 mV.
+* The start-up went from 2981, 2491 and 4581 ns to 2821, 2381 and 2341 ns at tt, slow and
+  fast (bench ``sampler`` on the 6.0 kohm input rppd). At one crossing run by hand (ff,
+  1.08 V, 85 C, bcs) it went from 3941 to 3141 ns, and the CMFB margin from 66.9 to 71.1
+  degrees.
 * The bias copies were 11 % high from channel-length modulation. Self-cascoded sinks bring
   this to 3.6 %.
 
@@ -175,10 +179,10 @@ Whole sampler
 * The first ``sampler`` bench fitted tone, mirror, offset and a free IIR transient to the
   10 to 24 boundary samples after start-up, a quarter of one 87.5 kHz cycle, and the tone
   traded with the transient. On the tt record with a -100 ps Q stretch the centre read
-  82.2 to 90.8 kHz for spans of 18 to 24 windows. After the CMFB change (opamp, CMFB and bias), the slow
-  corner's centre read 80.4 kHz (83.5 kHz before) on the same 21 windows, while a 60-window
-  record gave 88.7 to 89.2 kHz for both versions. The bench now reads parts that cannot
-  trade (running measurement, below).
+  82.2 to 90.8 kHz for spans of 18 to 24 windows. After the CMFB change (opamp, CMFB and
+  bias), the slow corner's centre read 80.4 kHz (83.5 kHz before) on the same 21 windows,
+  while a 60-window record gave 88.7 to 89.2 kHz for both versions. The bench now reads
+  parts that cannot trade (running measurement, below).
 
 Running measurement
 ~~~~~~~~~~~~~~~~~~~
@@ -242,18 +246,18 @@ CMFB changes, with 13 pairs in the map) gave these parts:
      - 42.4
      - 41.9
 
-The pole now holds to 0.04 kHz whichever pairs are fitted, where the free fit moved by
-8 kHz.
+The centre moves by at most 0.06 kHz between the first and the last 10 pairs, in these runs
+and in the sign-off run of this commit, where the free fit moved by 8 kHz.
 
 * The mirror of the wanted tone and the running image rejection (42 to 45 dB) are set by
   the summing nodes' lag at the sample. M alone leaves 58 to 75 dB, and the long record
-  below shows the running window charges within 0.1 % and 0.4 degree of the held ones, so
+  below shows the running window charges within 0.14 % and 0.42 degree of the held ones, so
   neither the rotation nor charge lost to the dump path during the make explains it. At a
   boundary the Q integrators have just taken the last tap of ph3, and their opamps still
   owe 11 to 14 % of a window's charge, against 4.5 to 8.7 % on I, whose last tap ended
   5 ns earlier. At tt the state across the feedback capacitors has Q/I = 1.0016 and
-  -0.06 degree, and the sampled outputs have 0.988 and -0.56 degree. This is the 1.5 % Q
-  shortfall that the first trim test saw between the held and the running figures. The
+  -0.06 degree, and the sampled outputs have 0.988 and -0.56 degree. This explains the Q
+  shortfall of about 1.5 % that the first trim test saw between held and running. The
   held ``imagetrim`` bench reads the charges across the feedback capacitors and cannot see
   it. No fix is in the design yet. Three are possible, none of them tried: a faster
   integrator, a later sample with a later rotation make, or a production trim that reads
