@@ -4,7 +4,7 @@ CONFIG = signoff/putsinc.toml
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: test sampler signoff tables bench qphase running clean
+.PHONY: test sampler signoff tables bench qphase running layout clean
 
 # tests of the reference, the model and every measurement
 test:
@@ -27,6 +27,14 @@ signoff:
 # gm/ID tables, committed as generated files
 tables:
 	$(PYTHON) -m putsinc.gmid
+
+# drawn core: kit PCells through KLayout, then placement and routing in gdstk
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+layout:
+	mkdir -p build/layout
+	klayout -zz -r layout/pcells.py -rd out=build/layout/pcells.gds
+	$(PYTHON) layout/core.py build/layout/pcells.gds build/layout
 
 clean:
 	rm -rf build
