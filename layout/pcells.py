@@ -17,6 +17,9 @@ UNITS = [
     ("n_sel8", "nmos", {"w": "1.2u", "l": "2u", "ng": 8}),
     ("n_tg", "nmos", {"w": "8u", "l": "0.5u", "ng": 4}),           # rotation gate NMOS
     ("p_tg", "pmos", {"w": "16u", "l": "0.5u", "ng": 8}),          # rotation gate PMOS
+    ("ptap_steer", "ptap1", {"w": "120u", "l": "0.78u"}),         # substrate tie row of the switch
+    ("ptap_tg", "ptap1", {"w": "0.78u", "l": "2u"}),              # substrate tie of the gate
+    ("ntap_tg", "ntap1", {"w": "1u", "l": "2u"}),                 # NWell tie of the gate, 1 um wide for NBL.a
 ]
 
 # make each unit once and flatten it under its own name
