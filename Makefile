@@ -4,7 +4,7 @@ CONFIG = signoff/putsinc.toml
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: test sampler signoff tables bench qphase running layout clean
+.PHONY: test sampler signoff tables bench qphase running layout plots clean
 
 # tests of the reference, the model and every measurement
 test:
@@ -28,13 +28,21 @@ signoff:
 tables:
 	$(PYTHON) -m putsinc.gmid
 
-# drawn core: kit PCells through KLayout, then placement and routing in gdstk
+# drawn core: kit PCells through KLayout, placement and routing in gdstk, then
+# Magic's extraction with each transistor's fingers merged back into one device
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 layout:
 	mkdir -p build/layout
 	klayout -zz -r layout/pcells.py -rd out=build/layout/pcells.gds
 	$(PYTHON) layout/core.py build/layout/pcells.gds build/layout
+	signoff extract layout/magic.toml core
+	$(PYTHON) -m putsinc.fingers build/extracted/core.spice build/layout/core.spice
+
+# pictures of the drawn core and of the image rejection of the last signoff run
+plots:
+	klayout -zz -r layout/plot.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png
+	$(PYTHON) -m putsinc.plots build/signoff/putsinc/spec/values.csv doc/image_rejection.png
 
 clean:
 	rm -rf build

@@ -69,21 +69,6 @@ for j in range(4):
         w(f"xtgt{j}{s} top{j} {node_o} rot{s} rotb{s} vdd vss core_tg")
         w(f"xtgb{j}{s} bot{j} {node_s} rot{s} rotb{s} vdd vss core_tg")
     w("")
-w("* estimated wire loads")
-loads = [
-    ("g", ["g0", "g1", "g2", "g3"], "30f", "150 um of Metal2 across the switch rows at 0.2 fF/um"),
-    ("o", ["outp", "outn"], "40f", "200 um from the transconductor at 0.2 fF/um"),
-    ("s", ["sip", "sqp", "sin", "sqn"], "180f", "34 bottom plates at 4 fF and 200 um of wire"),
-    ("y", ["oip", "oqp", "oin", "oqn"], "60f", "300 um to the opamp and the averaging resistors"),
-    ("r", ["rot0", "rot1", "rot2", "rot3", "rotb0", "rotb1", "rotb2", "rotb3"], "60f", "300 um along the rotation switches"),
-    ("b", ["bot0", "bot1", "bot2", "bot3"], "30f", "3 bottom plates and 50 um of wire"),
-    ("t", ["top0", "top1", "top2", "top3"], "10f", "50 um of wire"),
-    ("t", ["ts0", "ts1", "ts2", "ts3", "tsb0", "tsb1", "tsb2", "tsb3"], "20f", "100 um of static select line"),
-]
-for prefix, nets, value, why in loads:
-    for net in nets:
-        w(f"xw{net} {net} vss cparasitic c={value} ; {why}")
-w("")
 w(".ends core")
 target = os.path.join(os.path.dirname(os.path.abspath(__file__)), "core.spice")
 with open(target, "w") as handle:
