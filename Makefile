@@ -4,7 +4,7 @@ CONFIG = signoff/putsinc.toml
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: test sampler signoff tables bench qphase running layout plots clean
+.PHONY: test sampler signoff tables bench qphase running gds layout plots clean
 
 # tests of the reference, the model and every measurement
 test:
@@ -32,10 +32,12 @@ tables:
 # Magic's extraction with each transistor's fingers merged back into one device
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
-layout:
+gds:
 	mkdir -p build/layout
 	klayout -zz -r layout/pcells.py -rd out=build/layout/pcells.gds
 	$(PYTHON) layout/core.py build/layout/pcells.gds build/layout
+
+layout: gds
 	signoff extract layout/magic.toml core
 	$(PYTHON) -m putsinc.fingers build/extracted/core.spice build/layout/core.spice
 
