@@ -4,7 +4,7 @@ CONFIG = signoff/putsinc.toml
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: test sampler signoff tables bench qphase running layout clean
+.PHONY: test sampler signoff tables bench qphase running crossings layout clean
 
 # tests of the reference, the model and every measurement
 test:
@@ -46,3 +46,12 @@ qphase:
 # 100 windows of the running sampler from a settled start, about an hour of CPU
 running:
 	signoff sim benches/running.toml running --corner $(CORNER) --out build/running_$(CORNER)
+
+# block benches and alias at the crossings of the operating ranges, outside CI
+CROSSINGS = ss_cold ff_hot_low ss_bcs_low ss_bcs_high ff_wcs_low ff_wcs_high
+CROSSING_BENCHES = im3 gm_loop phdrv trimslice integrator_loop cmfb_loop rotswitch noise alias
+crossings:
+	status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		signoff sim benches/crossings.toml $$bench --corner $$corner -j 1 \
+			--out build/crossings/$${bench}_$$corner || status=1; \
+	done; done; exit $$status

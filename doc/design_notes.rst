@@ -417,3 +417,365 @@ where the code stays 8), 3 sampler runs, 3 alias runs and the block benches, wit
 planted fault adding three ``rotswitch`` runs. The three sampler runs set its length. The
 run of this commit took 35.5 minutes for its rows on 8 cores, with one ``make running``
 beside it. That is past the 30 minutes that CI aims at.
+
+Crossings
+---------
+
+The specified ranges were crossed with ``benches/crossings.toml``, which includes
+``signoff/putsinc.toml`` and adds six corners outside CI. ``ss_cold`` is ss at 1.08 V and
+-40 C with typical passives. ``ff_hot_low`` is ff at 1.08 V and 85 C with bcs resistors,
+capacitors and HBTs. ``ss_bcs_low`` and ``ss_bcs_high`` are ss at -40 C with bcs resistors
+and capacitors, at 1.08 and 1.32 V. ``ff_wcs_low`` and ``ff_wcs_high`` are ff at 85 C with
+wcs resistors and capacitors, at 1.08 and 1.32 V. Each bench ran once at each crossing with
+``signoff sim benches/crossings.toml BENCH --corner NAME``, on the schematic netlists, and
+``make crossings`` repeats the set. ``im3`` and ``gm_loop`` hold ``gm``, ``phdrv`` and
+``trimslice`` hold ``phdrv`` and ``core``, and ``rotswitch`` holds ``rotdrv`` and ``core``.
+``integrator_loop`` and ``cmfb_loop`` hold ``bias``, ``gm``, ``opamp`` and ``cmfb``, so they
+cover the bias block, and ``alias`` holds every block. ``dr_db`` of ``noise`` ran at 85 C at
+every crossing, as its row asks.
+
+Every row was met at every crossing. The table gives, for each bench and crossing, the
+figure nearest its limit. For ``trimslice`` it gives the dump path, because the trim ends
+read -4.145 % and +3.627 % at every crossing. The other rows read 39.6 to 53.4 ps for
+``overlap_min_ps``, 38.0 to 53.1 ps for ``edge_ps`` and 1.00 for ``rppd_noise_ratio``. The
+smallest margin is the dump path at ``ss_bcs_high``, 10.10 kohm against at least 10 kohm,
+while it reads 15.60 kohm at ``ss_bcs_low``. No crossing here runs tt or ff at 1.32 V and
+-40 C. ``gm_loop`` and ``integrator_loop`` have their least phase margin at ``ss_bcs_high``
+(59.6 and 60.8 degrees), and ``im3`` is worst at ``ff_wcs_low`` (-50.7 dBc). Each of these
+figures is worse than at any of the three CI corners (the README's Results). One
+``signoff sim`` of a block bench took 2.6 to 65 s of CPU with three runs beside each other,
+and one of ``alias`` took 247 to 305 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Crossing
+     - Figure
+     - Value
+     - Limit
+     - Met
+   * - ``im3``
+     - ss_cold
+     - ``im3_dbc`` (dBc)
+     - -54.7
+     - at most -45
+     - yes
+   * - ``im3``
+     - ff_hot_low
+     - ``im3_dbc`` (dBc)
+     - -51.3
+     - at most -45
+     - yes
+   * - ``im3``
+     - ss_bcs_low
+     - ``im3_dbc`` (dBc)
+     - -55.2
+     - at most -45
+     - yes
+   * - ``im3``
+     - ss_bcs_high
+     - ``im3_dbc`` (dBc)
+     - -59.5
+     - at most -45
+     - yes
+   * - ``im3``
+     - ff_wcs_low
+     - ``im3_dbc`` (dBc)
+     - -50.7
+     - at most -45
+     - yes
+   * - ``im3``
+     - ff_wcs_high
+     - ``im3_dbc`` (dBc)
+     - -54.5
+     - at most -45
+     - yes
+   * - ``gm_loop``
+     - ss_cold
+     - ``pm_deg`` (deg)
+     - 63.5
+     - at least 55
+     - yes
+   * - ``gm_loop``
+     - ff_hot_low
+     - ``pm_deg`` (deg)
+     - 74.3
+     - at least 55
+     - yes
+   * - ``gm_loop``
+     - ss_bcs_low
+     - ``pm_deg`` (deg)
+     - 62.2
+     - at least 55
+     - yes
+   * - ``gm_loop``
+     - ss_bcs_high
+     - ``pm_deg`` (deg)
+     - 59.6
+     - at least 55
+     - yes
+   * - ``gm_loop``
+     - ff_wcs_low
+     - ``pm_deg`` (deg)
+     - 76.8
+     - at least 55
+     - yes
+   * - ``gm_loop``
+     - ff_wcs_high
+     - ``pm_deg`` (deg)
+     - 72.9
+     - at least 55
+     - yes
+   * - ``phdrv``
+     - ss_cold
+     - ``overlap_max_ps`` (ps)
+     - 52.8
+     - at most 80
+     - yes
+   * - ``phdrv``
+     - ff_hot_low
+     - ``overlap_max_ps`` (ps)
+     - 52.8
+     - at most 80
+     - yes
+   * - ``phdrv``
+     - ss_bcs_low
+     - ``overlap_max_ps`` (ps)
+     - 53.5
+     - at most 80
+     - yes
+   * - ``phdrv``
+     - ss_bcs_high
+     - ``overlap_max_ps`` (ps)
+     - 39.6
+     - at most 80
+     - yes
+   * - ``phdrv``
+     - ff_wcs_low
+     - ``overlap_max_ps`` (ps)
+     - 52.6
+     - at most 80
+     - yes
+   * - ``phdrv``
+     - ff_wcs_high
+     - ``overlap_max_ps`` (ps)
+     - 41.0
+     - at most 80
+     - yes
+   * - ``trimslice``
+     - ss_cold
+     - ``dump_path_kohm`` (kohm)
+     - 15.60
+     - at least 10
+     - yes
+   * - ``trimslice``
+     - ff_hot_low
+     - ``dump_path_kohm`` (kohm)
+     - 15.56
+     - at least 10
+     - yes
+   * - ``trimslice``
+     - ss_bcs_low
+     - ``dump_path_kohm`` (kohm)
+     - 15.60
+     - at least 10
+     - yes
+   * - ``trimslice``
+     - ss_bcs_high
+     - ``dump_path_kohm`` (kohm)
+     - 10.10
+     - at least 10
+     - yes
+   * - ``trimslice``
+     - ff_wcs_low
+     - ``dump_path_kohm`` (kohm)
+     - 15.56
+     - at least 10
+     - yes
+   * - ``trimslice``
+     - ff_wcs_high
+     - ``dump_path_kohm`` (kohm)
+     - 13.92
+     - at least 10
+     - yes
+   * - ``integrator_loop``
+     - ss_cold
+     - ``pm_deg`` (deg)
+     - 64.6
+     - at least 55
+     - yes
+   * - ``integrator_loop``
+     - ff_hot_low
+     - ``pm_deg`` (deg)
+     - 65.6
+     - at least 55
+     - yes
+   * - ``integrator_loop``
+     - ss_bcs_low
+     - ``pm_deg`` (deg)
+     - 62.1
+     - at least 55
+     - yes
+   * - ``integrator_loop``
+     - ss_bcs_high
+     - ``pm_deg`` (deg)
+     - 60.8
+     - at least 55
+     - yes
+   * - ``integrator_loop``
+     - ff_wcs_low
+     - ``pm_deg`` (deg)
+     - 74.8
+     - at least 55
+     - yes
+   * - ``integrator_loop``
+     - ff_wcs_high
+     - ``pm_deg`` (deg)
+     - 74.2
+     - at least 55
+     - yes
+   * - ``cmfb_loop``
+     - ss_cold
+     - ``pm_deg`` (deg)
+     - 71.7
+     - at least 55
+     - yes
+   * - ``cmfb_loop``
+     - ff_hot_low
+     - ``pm_deg`` (deg)
+     - 71.1
+     - at least 55
+     - yes
+   * - ``cmfb_loop``
+     - ss_bcs_low
+     - ``pm_deg`` (deg)
+     - 70.9
+     - at least 55
+     - yes
+   * - ``cmfb_loop``
+     - ss_bcs_high
+     - ``pm_deg`` (deg)
+     - 71.0
+     - at least 55
+     - yes
+   * - ``cmfb_loop``
+     - ff_wcs_low
+     - ``pm_deg`` (deg)
+     - 73.6
+     - at least 55
+     - yes
+   * - ``cmfb_loop``
+     - ff_wcs_high
+     - ``pm_deg`` (deg)
+     - 73.8
+     - at least 55
+     - yes
+   * - ``rotswitch``
+     - ss_cold
+     - ``ron_cr_ns`` (ns)
+     - 9.78
+     - at most 20
+     - yes
+   * - ``rotswitch``
+     - ff_hot_low
+     - ``ron_cr_ns`` (ns)
+     - 3.60
+     - at most 20
+     - yes
+   * - ``rotswitch``
+     - ss_bcs_low
+     - ``ron_cr_ns`` (ns)
+     - 8.82
+     - at most 20
+     - yes
+   * - ``rotswitch``
+     - ss_bcs_high
+     - ``ron_cr_ns`` (ns)
+     - 3.51
+     - at most 20
+     - yes
+   * - ``rotswitch``
+     - ff_wcs_low
+     - ``ron_cr_ns`` (ns)
+     - 4.37
+     - at most 20
+     - yes
+   * - ``rotswitch``
+     - ff_wcs_high
+     - ``ron_cr_ns`` (ns)
+     - 3.16
+     - at most 20
+     - yes
+   * - ``noise``
+     - ss_cold
+     - ``dr_db`` (dB, at 85 C)
+     - 73.0
+     - at least 66
+     - yes
+   * - ``noise``
+     - ff_hot_low
+     - ``dr_db`` (dB, at 85 C)
+     - 72.3
+     - at least 66
+     - yes
+   * - ``noise``
+     - ss_bcs_low
+     - ``dr_db`` (dB, at 85 C)
+     - 73.3
+     - at least 66
+     - yes
+   * - ``noise``
+     - ss_bcs_high
+     - ``dr_db`` (dB, at 85 C)
+     - 72.5
+     - at least 66
+     - yes
+   * - ``noise``
+     - ff_wcs_low
+     - ``dr_db`` (dB, at 85 C)
+     - 71.8
+     - at least 66
+     - yes
+   * - ``noise``
+     - ff_wcs_high
+     - ``dr_db`` (dB, at 85 C)
+     - 71.0
+     - at least 66
+     - yes
+   * - ``alias``
+     - ss_cold
+     - ``suppression_db`` (dB)
+     - 37.2
+     - at least 30
+     - yes
+   * - ``alias``
+     - ff_hot_low
+     - ``suppression_db`` (dB)
+     - 37.4
+     - at least 30
+     - yes
+   * - ``alias``
+     - ss_bcs_low
+     - ``suppression_db`` (dB)
+     - 37.2
+     - at least 30
+     - yes
+   * - ``alias``
+     - ss_bcs_high
+     - ``suppression_db`` (dB)
+     - 37.4
+     - at least 30
+     - yes
+   * - ``alias``
+     - ff_wcs_low
+     - ``suppression_db`` (dB)
+     - 37.3
+     - at least 30
+     - yes
+   * - ``alias``
+     - ff_wcs_high
+     - ``suppression_db`` (dB)
+     - 37.4
+     - at least 30
+     - yes

@@ -151,7 +151,9 @@ Other targets: `make bench BENCH=im3 CORNER=slow` runs one bench at one corner, 
 runs the whole sign-off, and `make tables` rewrites the gm/ID tables. Two checks run outside
 CI and are recorded in the design notes: `make running CORNER=tt` runs the long running
 record (about 90 CPU minutes), and `make qphase` runs the trim test with a planted Q-phase
-change of each sign (six runs, about 50 minutes on four cores). Python 3 with numpy and pytest (from PyPI, listed in `requirements.txt`), ngspice
+change of each sign (six runs, about 50 minutes on four cores). `make crossings` runs the
+block benches and `alias` at six crossings of the specified ranges, one after another (about
+50 CPU minutes). Python 3 with numpy and pytest (from PyPI, listed in `requirements.txt`), ngspice
 with the kit's OSDI models, and the IHP SG13G2 kit under `PDK_ROOT` are needed.
 
 ## Repository
