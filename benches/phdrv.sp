@@ -39,6 +39,11 @@ voqp oqp vcmo 0
 voin oin vcmo 0
 voqn oqn vcmo 0
 
+* replicas of the I and Q main phase devices, off with the source at vgnd as in the core,
+* because the extracted core keeps no device names to probe
+xvth_i vgnd 0 vgnd 0 sg13_lv_nmos w=5.55u l=0.25u ng=37
+xvth_q vgnd 0 vgnd 0 sg13_lv_nmos w=5.55u l=0.25u ng=37
+
 * rotation held in state 0
 vr0 rot0 0 {vdd}
 vr1 rot1 0 0
@@ -53,8 +58,8 @@ vrb3 rotb3 0 {vdd}
 .control
 * switch threshold at its source level
 op
-let vth_i = @n.xcore.xsw0p.xmp0.nsg13_lv_nmos[vth]
-let vth_q = @n.xcore.xsw1p.xmp0.nsg13_lv_nmos[vth]
+let vth_i = @n.xvth_i.nsg13_lv_nmos[vth]
+let vth_q = @n.xvth_q.nsg13_lv_nmos[vth]
 let level = v(vgnd)
 let supply = v(vdd)
 set supply_v = $&supply

@@ -345,6 +345,59 @@ three codes, and 0.9840 to 1.0070), against 0.518 % in the DC bench ``trimslice`
 code choice, which assumes the DC step, overshoots by about half and leaves 0.7 % of gain
 error.
 
+Drawn core
+----------
+
+``make layout`` draws the core and extracts it. ``layout/pcells.py`` makes every device
+once with the kit's KLayout PCells: the 23.09 um Cu of cap_cmim, each multi-finger NMOS of a
+steering switch, the rotation gate's NMOS and PMOS, and the substrate and well ties. The
+steering switch uses whole multi-finger devices, the same ones as the schematic, in place of
+the plan's unit LSB path. Every finger of a main device is 0.15 um wide, as in the slices,
+so each LSB is still one finger pair. ``layout/cells.py`` draws the steering switch
+(122.4 x 23.8 um) and the rotation gate (17.8 x 5.6 um). ``layout/core.py`` places the
+array, the two columns and the buses, and writes ``build/layout/core.gds`` (750.9 x
+339.1 um).
+
+The array is 19 columns by 11 rows of units at 26 um pitch, with 8 um of extra height on
+each side of the CR row for routing channels. The outer ring is dummy units with both
+plates tied to vss. From bottom to top the inner rows hold I+, Q+, I-, Q-, the CR row, and
+then Q-, I-, Q+, I+, each of 17 units, so every integrator's 34 CF units are two full rows
+mirrored about the CR row. The CR row holds the three units of each rotating capacitor at
+places {0, 11, 13}, {1, 9, 14}, {2, 7, 15} and {3, 5, 16}, whose centroid is the centre
+column, and five fillers tied to vss. A CF row's bottom plates (the summing node) are
+joined on Metal5 and leave at both ends on Metal4. Its top plates (the output) are joined
+by a TopMetal1 bar and leave at the right end on TopMetal2. The CR plates reach Metal4
+tracks in the channels, bottom plates below the row and top plates above it. The eight
+steering switches are stacked left of the array and the 32 rotation gates right of it, and
+every net runs on a vertical Metal2 bus, which each stub reaches through a via stack.
+
+``signoff run signoff/core.toml`` finds no DRC error in the kit's deck, and LVS matches 240
+transistors, 148 capacitors and 33 ports (the 61 dummies are shorted and dropped). The
+extraction holds 7424 fF of wiring. Each summing node carries 683 to 694 fF and each
+output 283 to 294 fF, against the 180 and 60 fF that the schematic had estimated. About
+190 fF of a summing node is the output wiring inside its two steering switches (97 fF
+each in the cell's own extraction). The CR
+top plates carry 134 to 152 fF and the bottom plates 150 to 161 fF. The largest coupling
+between two CR tracks is 45.8 fF (bot0 to bot1), between two nodes at virtual ground. The
+design review (rows 18 to 21) worked these through.
+
+* The first LVS put every CR bottom plate on vss and joined the four top plates. The
+  channel tracks are 0.6 um wide at a 1.4 um pitch, but their extension to the buses was
+  drawn 2 um wide, which merged them. The extension now keeps the track's width.
+* Magic writes every finger as a transistor of its own, 3704 against the schematic's 240.
+  With that netlist the ``rotswitch`` bench at slow had not finished after its 5 minutes
+  (21 operating points done), against 36 s on the schematic.
+  ``python/putsinc/fingers.py`` merges parallel fingers of equal length, gate and nodes
+  into one device with ``ng`` fingers, summing widths, junction areas and perimeters. The
+  same bench then took 51 s and read 10.97 ns. Both configurations name the merged
+  netlist as ``extracted``, and the ``pex`` check of ``signoff/core.toml`` holds it to
+  the schematic and to Magic's capacitance.
+* ``signoff extract`` refuses a layout that does not match the schematic, so a fault
+  planted in the drawing would stop ``make layout`` before any check. The layout fault's
+  build therefore draws only the GDS (``make gds``), and LVS catches it. The rotation gate
+  fault changes the schematic and the drawing alike, so its extraction matches, and the
+  ``rotation_switch`` row catches it at 238.8 ns at slow.
+
 CPU time
 --------
 

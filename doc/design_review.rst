@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
 specification and the plan. They worked concrete cases through it and recomputed its
 budgets. A second reading of the plan added four cases on the trim and the noise budget
 (rows 11 to 14). The first cut was then run with its own netlists and read as a design,
-which added rows 15 to 17. Each row below gives the failing case, its severity, the fix
+which added rows 15 to 17. The layout of the core, as drawn, was reviewed by a reader who
+saw only the specification and the layout's description with its extracted capacitances,
+which added rows 18 to 21. Each row below gives the failing case, its severity, the fix
 that the design carries, and the test or run in this project that covers it.
 
 .. list-table::
@@ -147,3 +149,40 @@ that the design carries, and the test or run in this project that covers it.
        that sets 14 dB at tt.
      - Rows ``startup``, ``function_typical`` and ``cmfb_phase_margin`` at every corner.
        The crossing runs are listed as open.
+   * - 18. A rotating capacitor's top plate cannot drop from TopMetal1 to Metal4 between
+       two rows at 26 um pitch: the via island leaves 1.365 um to the facing top plate,
+       where TM1.b asks for 1.64 um (a 3 x 3 test array failed DRC).
+     - serious for a uniform pitch
+     - The drawn array already has two 8 um channels, one each side of the CR row, and the
+       top plates drop there. The description now says that the channels are extra height.
+     - ``signoff run signoff/core.toml``: zero DRC errors on the kit's deck, and an LVS
+       match of all 240 transistors and 148 capacitors.
+   * - 19. With whole multi-finger devices in place of a unit LSB path, an LSB slice of a
+       different finger width from the main part changes its share over corners (0.864 to
+       1.089 of typical for 0.615 um main fingers), which a code held from 27 C would
+       carry as a 1.4 % gain error at full scale.
+     - none as built
+     - The main phase and select devices are 37 fingers of 0.15 um, the width of every
+       slice finger, so each LSB is one 0.15 um finger pair wherever it sits.
+     - Bench ``trimslice``: -4.145 % and +3.627 % at tt, slow, fast and all six crossings
+       (design notes, crossings). Bench ``coreslice`` on the extracted core alone.
+   * - 20. Merging the extracted fingers draws one width and length error for the whole
+       device instead of one a finger, and the junction areas must be summed with their
+       perimeters.
+     - minor
+     - The schematic draws the same devices as one instance each, so the merged netlist
+       has the schematic's mismatch structure. Areas and perimeters are both summed, drain
+       and source sides kept apart for a finger drawn mirrored.
+     - ``tests/test_fingers.py``. LVS matches the merged netlist to the schematic
+       (``signoff/core.toml``, check ``pex``).
+   * - 21. The phase lines run on Metal2 buses along the stacked switches, and a skew
+       between I and Q edges is a phase error that the trim cannot remove (36 ps limits the
+       image rejection to 45 dB).
+     - minor
+     - Every phase line is a full-height 1 um Metal2 bus with two switches on it. The
+       switches of ``g0`` sit lowest in the column and those of ``g3`` highest, so the
+       lines differ in where along the bus their load sits. A whole bus is about 32 ohm
+       (360 um at 88 mohm a square) and 125 fF (extraction), so the difference is a few
+       ps at most.
+     - Not simulated: the extraction is capacitance only. The ``imagetrim`` rows on the
+       extracted core include the lines' capacitance.

@@ -13,14 +13,14 @@ TV1, TM1, TV2, TM2 = (125, 0), (126, 0), (133, 0), (134, 0)
 METALS = [M1, M2, M3, M4, M5, TM1, TM2]
 VIAS = [V1, V2, V3, V4, TV1, TV2]
 
-# via size, via space (V*.b1, arrays) and metal pads below and above
+# via size, via space (V*.b1, arrays) and the metal pad on both sides in a stack
 VIA_RULES = {
-    V1: (0.19, 0.29, 0.6, 0.6),
-    V2: (0.19, 0.29, 0.6, 0.6),
-    V3: (0.19, 0.29, 0.6, 0.6),
-    V4: (0.19, 0.29, 0.6, 0.6),
-    TV1: (0.42, 0.42, 0.7, 1.3),
-    TV2: (0.9, 1.06, 2.0, 2.0),
+    V1: (0.19, 0.29, 0.6),
+    V2: (0.19, 0.29, 0.6),
+    V3: (0.19, 0.29, 0.6),
+    V4: (0.19, 0.29, 0.6),
+    TV1: (0.42, 0.42, 1.3),    # TopMetal1 encloses by 0.42 (TV1.d)
+    TV2: (0.9, 1.06, 2.0),
 }
 
 # capacitor array
@@ -71,7 +71,7 @@ def rect(cell, layer, x0, y0, x1, y1):
 
 def vias(cell, via, x0, y0, x1, y1):
     """Fill a box with as many cuts of one via as fit, centred."""
-    size, space, _, _ = VIA_RULES[via]
+    size, space, _ = VIA_RULES[via]
     nx = max(1, int((x1 - x0 + space) // (size + space)))
     ny = max(1, int((y1 - y0 + space) // (size + space)))
     sx = (x0 + x1 - nx * size - (nx - 1) * space) / 2
@@ -87,8 +87,7 @@ def stack(cell, x, y, low, high):
     first, last = METALS.index(low), METALS.index(high)
     for level in range(first, last):
         via = VIAS[level]
-        size, _, below, above = VIA_RULES[via]
-        pad = max(below, above)
+        size, _, pad = VIA_RULES[via]
         rect(cell, METALS[level], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
         rect(cell, METALS[level + 1], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
         vias(cell, via, x - size / 2, y - size / 2, x + size / 2, y + size / 2)

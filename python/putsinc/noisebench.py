@@ -60,10 +60,16 @@ Xcf out sum cap_cmim w=134.7u l=134.7u
 Xdc out sum 0 rhigh w=0.5u l=3400u b=9 m=1
 Xload out 0 cap_cmim w=25.8u l=25.8u
 
-* steering switch at code 8 with its phase on, for the path to the dump
+* core at code 8 with phase 0 on, for the path from sip to the dump
 Vpath_out path_out 0 {{vdd/3 + 1m}}
 Vpath_dump path_dump 0 {{vdd/3}}
-Xpath path_in path_out path_dump vdd 0 0 0 vdd vdd vdd vdd 0 vdd 0 core_steer
+Vpath_held path_held 0 {{vdd/3}}
+Vpath_outputs path_outputs 0 {{vdd/2}}
+Vpath_low path_low 0 0
+Xpath path_inp path_inn path_dump path_out path_held path_held path_held
++ path_outputs path_outputs path_outputs path_outputs vdd path_low path_low path_low
++ path_low path_low path_low vdd vdd vdd vdd path_low vdd path_low path_low path_low
++ path_low vdd vdd vdd vdd 0 core
 
 * input resistor alone, for its noise and its value
 Vres res_in 0 dc 0 ac 1
@@ -83,8 +89,17 @@ destroy all
 op
 echo "vctl_v = $&v(vctl)"
 echo "opamp_out_v = $&v(out)"
-echo "dump_current = $&i(vpath_dump)"
 echo "rppd_current = $&i(vres_dc)"
+
+* take the dump path's current less its leakage, with sip back at vgnd
+let signal = i(vpath_dump)
+set signal_a = $&signal
+let level = v(path_dump)
+set level_v = $&level
+alter Vpath_out dc = $level_v
+op
+let dump_current = $signal_a - i(vpath_dump)
+echo "dump_current = $&dump_current"
 destroy all
 
 * transconductor, input referred at 50 MHz

@@ -30,7 +30,9 @@ testbench until the phase generator exists.
 ```
 
 Each block is one subcircuit in its own file under `spice/`. `spice/sampler.spice` only
-connects them, and the testbenches include it.
+connects them, and the testbenches include it. `core` is drawn (Layout, below), and every
+bench simulates its extracted netlist. The other blocks are simulated from their
+schematics.
 
 | Block | File | Ports |
 |---|---|---|
@@ -91,6 +93,32 @@ is a listed miss in `signoff/pending` for this reason.
 The model and logic rows have no bench yet. `model_gain` and the logic rows stand in
 `signoff/pending`, and the stretch row `model_sndr` is printed as not measured.
 
+## Layout
+
+![Drawn core](doc/core_layout.png)
+
+`core` holds every matching-critical device and is the only drawn block. `make layout`
+makes its devices with the kit's KLayout PCells (`layout/pcells.py`), draws the steering
+switch and the rotation gate (`layout/cells.py`), places and routes the core in gdstk
+(`layout/core.py`), and writes `build/layout/core.gds`. The core is 750.9 by 339.1 um. The
+capacitor array sits in the middle, the eight steering switches in a column on its left
+(the transconductor side) and the 32 rotation gates in a column on its right (the opamp
+side). Every port is a vertical Metal2 bus with its label at the top.
+
+Each integrator's 34 CF units fill two full rows of 17, mirrored about the CR row in the
+middle, so that every integrator has its centroid at the array's centre. The CR row holds
+the three units of each rotating capacitor at places whose centroid is the centre column.
+A ring of dummy units with both plates on vss surrounds the array. The summing nodes leave
+each row on Metal4 and the outputs on TopMetal2.
+
+Magic's extraction writes every transistor finger as a device of its own, which made the
+benches many times slower. `python/putsinc/fingers.py` merges parallel fingers back into
+one device with `ng` fingers, and the benches simulate that netlist
+(`build/layout/core.spice`), which `signoff/core.toml` holds to the schematic and to
+Magic's capacitance. Capacitance only is extracted. `signoff/core.toml` also holds the
+DRC, the LVS and the rows `slice_low_end` and `slice_high_end` of the bench `coreslice`,
+which drives the core's gates directly.
+
 ## Q-gain trim
 
 Every Q steering switch has slices of 1, 2, 4 and 8 LSB (one LSB is 0.5 % of its current),
@@ -147,22 +175,29 @@ Run the tests of the reference response, the models and every measurement:
 
     make test
 
+Draw and extract the core, which every bench needs and CI does first:
+
+    make layout
+
 Other targets: `make bench BENCH=im3 CORNER=slow` runs one bench at one corner, `make signoff`
-runs the whole sign-off, and `make tables` rewrites the gm/ID tables. Two checks run outside
+runs the whole sign-off, `make tables` rewrites the gm/ID tables, and `make plots` redraws
+the pictures in `doc/` from the drawn core and the last sign-off run. Two checks run outside
 CI and are recorded in the design notes: `make running CORNER=tt` runs the long running
 record (about 90 CPU minutes), and `make qphase` runs the trim test with a planted Q-phase
 change of each sign (six runs, about 50 minutes on four cores). `make crossings` runs the
 block benches and `alias` at six crossings of the specified ranges, one after another (about
-50 CPU minutes). Python 3 with numpy and pytest (from PyPI, listed in `requirements.txt`), ngspice
-with the kit's OSDI models, and the IHP SG13G2 kit under `PDK_ROOT` are needed.
+50 CPU minutes). Python 3 with numpy, pytest, gdstk and matplotlib (from PyPI, listed in
+`requirements.txt`), ngspice with the kit's OSDI models, KLayout, and the IHP SG13G2 kit
+under `PDK_ROOT` are needed.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file, `sampler.spice`, and the writer of `core.spice` |
+| layout/ | the drawing of `core`: kit PCells, transistor cells, placement and routing, picture |
 | benches/ | ngspice testbenches, their post scripts and the shared drive files |
 | python/putsinc/ | reference response, ring model, gm/ID tables, measurements, trim, noise estimate |
 | tests/ | tests of every measurement, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| signoff/ | the sign-off configuration, the locked limits copy and the pending list |
+| signoff/ | the sign-off configurations of the sampler and the drawn core, the locked limits copy and the pending list |
 | doc/ | design review, design notes and plots |
