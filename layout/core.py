@@ -44,8 +44,10 @@ LEFT_BUSES = ["outp", "outn", "vgnd", "g0", "g1", "g2", "g3", "ts0", "ts1", "ts2
               "tsb0", "tsb1", "tsb2", "tsb3", "vdd", "vss"]
 SUM_BUSES = ["sip", "sqp", "sin", "sqn"]
 PLATE_BUSES = ["top0", "top1", "top2", "top3", "bot0", "bot1", "bot2", "bot3"]
-RIGHT_BUSES = ["oip", "oqp", "oin", "oqn", "sip", "sqp", "sin", "sqn",
-               "rot0", "rot1", "rot2", "rot3", "rotb0", "rotb1", "rotb2", "rotb3", "vdd", "vss"]
+# Supply buses part outputs, summing nodes and rotation lines, because a rotation line
+# beside one summing node put a different charge into it in every rotation state.
+RIGHT_BUSES = ["oip", "oqp", "oin", "oqn", "vdd", "sip", "sqp", "sin", "sqn", "vss",
+               "rot0", "rot1", "rot2", "rot3", "rotb0", "rotb1", "rotb2", "rotb3"]
 PORTS = ["outp", "outn", "vgnd", "sip", "sqp", "sin", "sqn", "oip", "oqp", "oin", "oqn",
          "g0", "g1", "g2", "g3", "ts0", "ts1", "ts2", "ts3", "tsb0", "tsb1", "tsb2", "tsb3",
          "rot0", "rot1", "rot2", "rot3", "rotb0", "rotb1", "rotb2", "rotb3", "vdd", "vss"]
@@ -270,8 +272,12 @@ def draw_core(core, units, steer, gate):
     gate_x = x + 1
     y_cr = row_y(CR_ROW)
     keep_out = [(y_cr - RIM - 2 - 5 * TRACK_PITCH, y_cr - 0.5), (y_cr + UNIT + 1, y_cr + UNIT + 3 + 4 * TRACK_PITCH)]
+
+    # keep the gates from under the summing stubs, whose crossings differed by rotation state
+    keep_out += [(y - 1.6, y + 1.6) for net, layer, y, _, side in stubs if side == "right" and layer == M4]
+    keep_out.sort()
     gate_origins = []
-    y = (array_top - 32 * (gate_height + TG_GAP) - (keep_out[1][1] - keep_out[0][0])) / 2
+    y = (array_top - 32 * (gate_height + TG_GAP) - sum(hi - lo for lo, hi in keep_out)) / 2
     for k in range(32):
         for lo, hi in keep_out:
             if y < hi + 0.5 and y + gate_height > lo - 0.5:
