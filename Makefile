@@ -30,7 +30,7 @@ tables:
 
 # drawn core: kit PCells through KLayout, placement and routing in gdstk, then
 # Magic's extraction with each transistor's fingers merged back into one device
-KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+KLAYOUT_PATH ?= $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 gds:
 	mkdir -p build/layout
@@ -44,7 +44,8 @@ layout: gds
 # pictures of the drawn core and of the image rejection of the last signoff run
 plots:
 	klayout -zz -r layout/plot.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png
-	$(PYTHON) -m putsinc.plots build/signoff/putsinc/spec/values.csv doc/image_rejection.png
+	$(PYTHON) -m putsinc.plots build/signoff/putsinc/spec/values.csv doc/image_rejection.png \
+		"core extracted, other blocks schematic"
 
 clean:
 	rm -rf build

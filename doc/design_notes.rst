@@ -356,7 +356,7 @@ the plan's unit LSB path. Every finger of a main device is 0.15 um wide, as in t
 so each LSB is still one finger pair. ``layout/cells.py`` draws the steering switch
 (122.4 x 23.8 um) and the rotation gate (17.8 x 5.6 um). ``layout/core.py`` places the
 array, the two columns and the buses, and writes ``build/layout/core.gds`` (750.9 x
-339.1 um).
+340.4 um).
 
 The array is 19 columns by 11 rows of units at 26 um pitch, with 8 um of extra height on
 each side of the CR row for routing channels. The outer ring is dummy units with both
@@ -369,15 +369,17 @@ joined on Metal5 and leave at both ends on Metal4. Its top plates (the output) a
 by a TopMetal1 bar and leave at the right end on TopMetal2. The CR plates reach Metal4
 tracks in the channels, bottom plates below the row and top plates above it. The eight
 steering switches are stacked left of the array and the 32 rotation gates right of it, and
-every net runs on a vertical Metal2 bus, which each stub reaches through a via stack.
+every net runs on a vertical Metal2 bus, which each stub reaches through a via stack. On
+the right, the vdd bus parts the outputs from the summing nodes, and the vss bus parts the
+summing nodes from the rotation lines. No rotation gate sits under a summing node's stub.
 
 ``signoff run signoff/core.toml`` finds no DRC error in the kit's deck, and LVS matches 240
 transistors, 148 capacitors and 33 ports (the 61 dummies are shorted and dropped). The
-extraction holds 7424 fF of wiring. Each summing node carries 683 to 694 fF and each
-output 283 to 294 fF, against the 180 and 60 fF that the schematic had estimated. About
+extraction holds 7279 fF of wiring. Each summing node carries 676 to 686 fF and each
+output 284 to 295 fF, against the 180 and 60 fF that the schematic had estimated. About
 190 fF of a summing node is the output wiring inside its two steering switches (97 fF
 each in the cell's own extraction). The CR
-top plates carry 134 to 152 fF and the bottom plates 150 to 161 fF. The largest coupling
+top plates carry 135 to 150 fF and the bottom plates 149 to 161 fF. The largest coupling
 between two CR tracks is 45.8 fF (bot0 to bot1), between two nodes at virtual ground. The
 design review (rows 18 to 21) worked these through.
 
@@ -392,6 +394,71 @@ design review (rows 18 to 21) worked these through.
   same bench then took 51 s and read 10.97 ns. Both configurations name the merged
   netlist as ``extracted``, and the ``pex`` check of ``signoff/core.toml`` holds it to
   the schematic and to Magic's capacitance.
+* On the first extraction the ``sampler`` bench read a mirror of 34.7 dB at tt (41.4 dB on
+  the schematic), a bandwidth of 166.6 kHz and a map residual of 192 uV (1.5 uV). A
+  free-response deck, 4 windows of tone and 12 free windows from a settled start, was run
+  at tt with the core netlist varied (runs in the project's build folder, not in CI). It
+  read the map's mirror and residual as below, so the couplings between signal nets caused
+  it, and among them the rotation lines.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Core netlist
+       - Map mirror (dB)
+       - Residual (uV)
+     * - schematic, estimated wire loads (previous commit)
+       - 59.5
+       - 0.19
+     * - extracted, no wiring capacitance
+       - 59.1
+       - 0.29
+     * - extracted, capacitance to the supplies only
+       - 51.1
+       - 10.6
+     * - extracted, all
+       - 24.1
+       - 213
+     * - extracted, without the rotation lines' couplings
+       - 44.7
+       - 25.6
+     * - extracted, without the CR plates' couplings, those among the summing nodes, those
+         among the CR tracks, or those between plates of different CRs (four runs)
+       - 24.1 to 24.5
+       - 207 to 224
+     * - redrawn, supply buses between groups
+       - 43.1
+       - 34.5
+     * - redrawn, also no gate under a summing stub
+       - 43.4
+       - 30.2
+     * - redrawn, without the CR plates' couplings
+       - 50.4
+       - 11.2
+     * - redrawn, with only the couplings to the supplies and each integrator's own
+         output to summing node
+       - 50.5
+       - 11.1
+
+  The rot0 bus ran beside the sqn bus (14.6 fF) and the summing stubs crossed the gates'
+  pins, so each rotation state put a different charge into each summing node. That is a
+  pattern of period four at the outputs, which the one-window map cannot hold. The vdd
+  and vss buses now part the groups, and the gate column leaves a gap under every
+  summing stub, which brings each summing node's coupling to the four rotation lines
+  within 0.5 fF. On the redrawn core, the same deck without the CR plates' couplings read
+  50.4 dB and 11.2 uV, and without every coupling between signal nets but each
+  integrator's own output to its summing node 50.5 dB and 11.1 uV. The CR plates'
+  couplings are therefore the next cause, and the capacitance to the supplies accounts
+  for the rest down from 59 dB, in a way these runs do not show. Shields between the CR
+  tracks and between CR units of different capacitors are the next step, and are not
+  drawn yet.
+* The ``phdrv`` bench read the switches' threshold from device names inside the core,
+  which the extracted netlist does not keep, and ngspice stopped. The bench now reads it
+  from replica devices of the same size beside the core. The ``noise`` bench placed one
+  ``core_steer`` subcircuit, which the extracted netlist does not have, and now measures
+  the dump path through the whole core. Its current there included the junction leakage
+  of all eight switches (9.4 kohm at fast, 85 C), so it now subtracts a run with sip back
+  at ``vgnd`` (11.6 kohm).
 * ``signoff extract`` refuses a layout that does not match the schematic, so a fault
   planted in the drawing would stop ``make layout`` before any check. The layout fault's
   build therefore draws only the GDS (``make gds``), and LVS catches it. The rotation gate
@@ -468,8 +535,17 @@ for them.
 The whole ``signoff run`` is about 9 imagetrim runs (two steps at slow and fast, one at tt
 where the code stays 8), 3 sampler runs, 3 alias runs and the block benches, with the
 planted fault adding three ``rotswitch`` runs. The three sampler runs set its length. The
-run of this commit took 35.5 minutes for its rows on 8 cores, with one ``make running``
-beside it. That is past the 30 minutes that CI aims at.
+run of the schematic core (commit b03cb81) took 35.5 minutes for its rows on 8 cores, with
+one ``make running`` beside it.
+
+On the extracted core the benches cost more. The whole ``signoff run`` of this commit took
+2330 s for its rows and 49 s for the planted fault on 8 cores, with two free-response
+decks beside it for part of the time, and ``signoff/core.toml`` took about a minute more.
+Each sampler run used about 40 CPU minutes (read from the process list during the run), and
+each imagetrim step about 10. With Magic's netlist of 3704 transistors instead of the merged
+240, ``rotswitch`` alone ran past its 5 minutes (Drawn core). CI with ``make layout`` and the
+tests is therefore about 50 minutes, past the 30 that it aims at, and is listed as
+``ci_time`` in ``signoff/pending``.
 
 Crossings
 ---------

@@ -28,10 +28,9 @@ def read_rows(path, row):
 
 
 def main(argv):
-    values, out = argv
+    values, out, netlist = argv
     after = read_rows(values, "image_rejection")
     before = read_rows(values, "image_rejection_pretrim")
-    netlists = sorted({record[3] for record in after + before})
     print(f"plots: {len(after)} trimmed and {len(before)} untrimmed figures from {values}")
 
     # draw one group of seeds a corner
@@ -43,7 +42,7 @@ def main(argv):
     axes.axhline(45, color="orange", linewidth=1, linestyle="--", label="stretch 45 dB")
     axes.set_xticks(range(len(CORNERS)), CORNERS)
     axes.set_ylabel("image rejection (dB)")
-    axes.set_title(f"imagetrim, three seeds a corner ({', '.join(netlists)})", fontsize=10)
+    axes.set_title(f"imagetrim, three seeds a corner ({netlist})", fontsize=10)
     axes.legend(fontsize=8, loc="lower right")
     axes.grid(alpha=0.3)
     figure.tight_layout()

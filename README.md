@@ -52,41 +52,53 @@ switches make again.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, from the whole
-`signoff run signoff/putsinc.toml` of this commit (its table is `spec/values.csv` under
-`build/signoff/putsinc`). No block is drawn yet, so no figure comes from an extracted
-layout, and no model exists yet.
+![Image rejection over corners and seeds](doc/image_rejection.png)
 
-| Row | Figure | tt | slow | fast | Limit |
-|---|---|---|---|---|---|
-| function_typical, function | sampler.gain_db (dB) | 14.00 | 12.62 | 15.58 | 13 to 15 at tt, 11 to 17 |
-| sideband | sampler.sideband_db (dB) | 41.4 | 43.4 | 41.9 | at least 30 |
-| startup | sampler.startup_ns (ns) | 2821 | 2396 | 2341 | at most 5000 |
-| power | sampler.power_mw (mW) | 2.38 | 1.89, not judged | 2.89, not judged | at most 15 at tt |
-| pole_centre (own) | sampler.centre_khz (kHz) | 88.32 | 88.29 | 88.06 | 83.2 to 91.9 |
-| pole_bandwidth (own) | sampler.bandwidth_khz (kHz) | 160.62 | 160.55 | 160.71 | 152.6 to 168.6 |
-| output_swing (own) | sampler.swing_max_v (V) | 0.271 | 0.235 | 0.324 | at most 0.36 |
-| none, printed | sampler.image_running_db (dB), code 8 | 44.2 | 46.3 | 42.5 | none |
-| image_rejection | imagetrim.irr_db (dB), 3 seeds | 64.2 to 71.7 | 59.8 to 64.7 | 64.1 to 74.4 | at least 35, stretch 45 |
-| image_rejection_pretrim | imagetrim.irr_pretrim_db (dB), 3 seeds | 64.2 to 71.7 | 65.3 to 80.9 | 64.0 to 72.3 | printed |
-| alias_suppression | alias.suppression_db (dB) | 37.3 | 37.2 | 37.4 | at least 30 |
-| im3 | im3.im3_dbc (dBc) | -55.0 | -54.3 | -55.2 | at most -45 |
-| dynamic_range | noise.dr_db (dB), at 85 C | 72.1 | 72.8 | not judged | at least 66 |
-| integrator_phase_margin | integrator_loop.pm_deg | 68.8 | 63.5 | 65.7 | at least 55 |
-| cmfb_phase_margin | cmfb_loop.pm_deg | 72.4 | 72.3 | 71.5 | at least 55 |
-| gm_phase_margin | gm_loop.pm_deg | 68.0 | 64.7 | 70.4 | at least 55 |
-| overlap_min, overlap_max (own) | phdrv.overlap_min_ps (ps) | 45.7 | 52.2 | 41.1 | 20 to 80 |
-| gate_edge (own) | phdrv.edge_ps (ps) | 44.6 | 53.7 | 37.6 | at most 100 |
-| rotation_switch (own) | rotswitch.ron_cr_ns (ns) | 4.07 | 10.73 | 2.60 | at most 20 |
-| trim_low_end, trim_high_end (own) | trimslice.q_gain_code0_pct, code15 (%) | -4.15, +3.63 | -4.15, +3.63 | -4.15, +3.63 | -4.5 to -3.5, +3 to +4 |
-| dump_path (own) | trimslice.dump_path_kohm (kohm) | 12.3 | 15.6 | 13.9 | at least 10 |
-| rppd_noise (own) | noise.rppd_noise_ratio | 1.00 | 1.00 | 1.00 | 0.9 to 1.1 |
+The extracted columns come from the whole `signoff run signoff/putsinc.toml` of this commit,
+with `core` simulated from its extracted layout (capacitance only) and the other blocks from
+their schematics. Its table is `spec/values.csv` under `build/signoff/putsinc`, and
+`make plots` draws the picture above from it. The schematic columns come from the whole run
+of the earlier commit b03cb81, with the core's schematic and its estimated wire loads. No
+model exists yet.
+
+| Row | Figure | Schematic tt | slow | fast | Extracted tt | slow | fast | Limit |
+|---|---|---|---|---|---|---|---|---|
+| function_typical, function | sampler.gain_db (dB) | 14.00 | 12.62 | 15.58 | 13.99 | 12.59 | 15.59 | 13 to 15 at tt, 11 to 17 |
+| sideband | sampler.sideband_db (dB) | 41.4 | 43.4 | 41.9 | 40.8 | 41.9 | 41.6 | at least 30 |
+| startup | sampler.startup_ns (ns) | 2821 | 2396 | 2341 | 2501 | 2358 | 2226 | at most 5000 |
+| power | sampler.power_mw (mW), tt judged | 2.38 | 1.89 | 2.89 | 2.41 | | | at most 15 at tt |
+| pole_centre (own) | sampler.centre_khz (kHz) | 88.32 | 88.29 | 88.06 | 87.42 | 87.58 | 87.13 | 83.2 to 91.9 |
+| pole_bandwidth (own) | sampler.bandwidth_khz (kHz) | 160.62 | 160.55 | 160.71 | 158.70 | 159.07 | 158.46 | 152.6 to 168.6 |
+| output_swing (own) | sampler.swing_max_v (V) | 0.271 | 0.235 | 0.324 | 0.271 | 0.234 | 0.324 | at most 0.36 |
+| none, printed | sampler.image_running_db (dB), code 8 | 44.2 | 46.3 | 42.5 | 46.0 | 47.1 | 45.6 | none |
+| image_rejection | imagetrim.irr_db (dB), 3 seeds | 64.2 to 71.7 | 59.8 to 64.7 | 64.1 to 74.4 | 56.6 to 70.7 | 54.5 to 61.5 | 60.9 to 72.2 | at least 35, stretch 45 |
+| image_rejection_pretrim | imagetrim.irr_pretrim_db (dB), 3 seeds | 64.2 to 71.7 | 65.3 to 80.9 | 64.0 to 72.3 | 56.6 to 70.7 | 56.8 to 72.3 | 56.4 to 68.8 | printed |
+| alias_suppression | alias.suppression_db (dB) | 37.3 | 37.2 | 37.4 | 37.1 | 37.1 | 37.1 | at least 30 |
+| im3 | im3.im3_dbc (dBc), no core | -55.0 | -54.3 | -55.2 | -55.0 | -54.3 | -55.2 | at most -45 |
+| dynamic_range | noise.dr_db (dB), at 85 C | 72.1 | 72.8 | not judged | 72.2 | 72.8 | not judged | at least 66 |
+| integrator_phase_margin | integrator_loop.pm_deg, no core | 68.8 | 63.5 | 65.7 | 68.8 | 63.5 | 65.7 | at least 55 |
+| cmfb_phase_margin | cmfb_loop.pm_deg, no core | 72.4 | 72.3 | 71.5 | 72.4 | 72.3 | 71.5 | at least 55 |
+| gm_phase_margin | gm_loop.pm_deg, no core | 68.0 | 64.7 | 70.4 | 68.0 | 64.7 | 70.4 | at least 55 |
+| overlap_min, overlap_max (own) | phdrv.overlap_min_ps, max (ps) | 45.7 | 52.2 | 41.1 | 40.6, 42.2 | 39.6, 42.5 | 39.4, 40.6 | 20 to 80 |
+| gate_edge (own) | phdrv.edge_ps (ps) | 44.6 | 53.7 | 37.6 | 57.7 | 72.1 | 47.2 | at most 100 |
+| rotation_switch (own) | rotswitch.ron_cr_ns (ns) | 4.07 | 10.73 | 2.60 | 4.17 | 10.97 | 2.67 | at most 20 |
+| trim_low_end, trim_high_end (own) | trimslice.q_gain_code0_pct, code15 (%) | -4.15, +3.63 | -4.15, +3.63 | -4.15, +3.63 | -4.15, +3.63 | -4.15, +3.63 | -4.15, +3.63 | -4.5 to -3.5, +3 to +4 |
+| dump_path (own) | trimslice.dump_path_kohm (kohm) | 12.3 | 15.6 | 13.9 | 12.3 | 15.6 | 13.9 | at least 10 |
+| rppd_noise (own) | noise.rppd_noise_ratio | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 0.9 to 1.1 |
+
+The benches marked "no core" hold no part of the drawn core, so their two columns are the
+same circuit. The loop benches build each integrator's switches and capacitors in the deck,
+without the extracted wiring. By estimate, not by a run, the 680 fF that the extraction puts
+on each summing node lowers the feedback factor from about 0.994 to 0.976, which lowers the
+loop's crossover and does not cut its margin. `signoff run signoff/core.toml` holds the
+drawn core alone (Layout, below).
 
 The `image_rejection` rows are the held measurement that the specification defines, from
 the window charges across the feedback capacitors. The sampled outputs see less, because
 at a window boundary the Q opamps still owe about 13 % of the last window's charge and the
 I opamps about 8 %. The running image rejection at the outputs (`image_running_db`, without
-mismatch at code 8) is therefore 42.5 to 46.3 dB, and a code chosen from the held charges
+mismatch at code 8) is therefore 42.5 to 46.3 dB on the schematic and 45.6 to 47.1 dB on the extracted core,
+and a code chosen from the held charges
 does not follow it. The trim test with a planted Q-phase error (`make qphase`, design notes)
 is a listed miss in `signoff/pending` for this reason.
 
@@ -100,7 +112,7 @@ The model and logic rows have no bench yet. `model_gain` and the logic rows stan
 `core` holds every matching-critical device and is the only drawn block. `make layout`
 makes its devices with the kit's KLayout PCells (`layout/pcells.py`), draws the steering
 switch and the rotation gate (`layout/cells.py`), places and routes the core in gdstk
-(`layout/core.py`), and writes `build/layout/core.gds`. The core is 750.9 by 339.1 um. The
+(`layout/core.py`), and writes `build/layout/core.gds`. The core is 750.9 by 340.4 um. The
 capacitor array sits in the middle, the eight steering switches in a column on its left
 (the transconductor side) and the 32 rotation gates in a column on its right (the opamp
 side). Every port is a vertical Metal2 bus with its label at the top.
@@ -117,7 +129,18 @@ one device with `ng` fingers, and the benches simulate that netlist
 (`build/layout/core.spice`), which `signoff/core.toml` holds to the schematic and to
 Magic's capacitance. Capacitance only is extracted. `signoff/core.toml` also holds the
 DRC, the LVS and the rows `slice_low_end` and `slice_high_end` of the bench `coreslice`,
-which drives the core's gates directly.
+which drives the core's gates directly. Its whole run of this commit ends in `SIGNOFF PASS`:
+
+| Check or row | Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|---|
+| drc | violations in the kit's KLayout deck | 0 | | | none |
+| lvs | devices and ports matched | 388 and 33 | | | all |
+| pex | core.wiring_fF | 7279 | | | at least half of Magic's |
+| slice_low_end (own) | coreslice.q_gain_code0_pct (%) | -4.145 | -4.145 | -4.145 | -4.5 to -3.5 |
+| slice_high_end (own) | coreslice.q_gain_code15_pct (%) | 3.627 | 3.627 | 3.627 | 3 to 4 |
+
+The planted layout fault `cf_row_to_q` enters the top I+ row of the array as Q+, and LVS
+catches it.
 
 ## Q-gain trim
 
