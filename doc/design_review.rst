@@ -147,8 +147,10 @@ that the design carries, and the test or run in this project that covers it.
      - minor
      - A current-mirror CMFB amplifier with an rppd PI load, and a 5.6 kohm input rppd
        that sets 14 dB at tt.
-     - Rows ``startup``, ``function_typical`` and ``cmfb_phase_margin`` at every corner.
-       The crossing runs are listed as open.
+     - Rows ``startup``, ``function_typical`` and ``cmfb_phase_margin`` at every corner,
+       on the schematic and on the extracted core (start-up 2226 to 2501 ns, gain 13.99 dB
+       at tt). ``make crossings`` ran the block benches at six crossings of the ranges
+       (design notes, crossings).
    * - 18. A rotating capacitor's top plate cannot drop from TopMetal1 to Metal4 between
        two rows at 26 um pitch: the via island leaves 1.365 um to the facing top plate,
        where TM1.b asks for 1.64 um (a 3 x 3 test array failed DRC).
