@@ -4,20 +4,31 @@ CONFIG = signoff/putsinc.toml
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: test sampler signoff tables bench qphase running crossings gds layout plots clean
+.PHONY: cosim flow test sampler signoff tables bench qphase running crossings gds layout plots clean
 
 # tests of the reference, the model and every measurement
 test:
 	$(PYTHON) -m pytest -q tests
 
+# phase generator compiled for d_cosim in the benches
+cosim: build/cosim/phasegen.vvp
+
+build/cosim/phasegen.vvp: rtl/phasegen.sv benches/phasegen_cosim.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -s phasegen_cosim -o $@ $^
+
+# phase generator through the OpenROAD flow, about 1.5 minutes on 2 cores
+flow:
+	$(PYTHON) flow/run.py
+
 # whole sampler at the typical corner
-sampler:
+sampler: cosim
 	signoff sim $(CONFIG) sampler --corner tt
 
 # one bench at one corner: make bench BENCH=im3 CORNER=slow
 BENCH ?= sampler
 CORNER ?= tt
-bench:
+bench: cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # whole sign-off run

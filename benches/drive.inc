@@ -7,16 +7,16 @@ Vbench bench 0 PWL(0 {supply_from} 20n {supply_from} 70n {vdd})
 Ibias bench ibias_src PWL(0 {10u*supply_from/vdd} 20n {10u*supply_from/vdd} 70n 10u)
 Rbias ibias_src ibias 1k
 
-* phases, one-hot, 5 ns each, crossing at half supply
-* q_stretch lengthens both Q phases at each end by half its value, for the trim test
-Vph0 ph0_src 0 PULSE(0 {vdd} {start} {edge} {edge} {5n-edge} 20n)
-Vph1 ph1_src 0 PULSE(0 {vdd} {start+5n-q_stretch/2} {edge} {edge} {5n-edge+q_stretch} 20n)
-Vph2 ph2_src 0 PULSE(0 {vdd} {start+10n} {edge} {edge} {5n-edge} 20n)
-Vph3 ph3_src 0 PULSE(0 {vdd} {start+15n-q_stretch/2} {edge} {edge} {5n-edge+q_stretch} 20n)
+* phases and rotation from the phase generator, through 100 ohm
+.include $ROOT/benches/phasegen.inc
 Rph0 ph0_src ph0 100
 Rph1 ph1_src ph1 100
 Rph2 ph2_src ph2 100
 Rph3 ph3_src ph3 100
+Rrot0 rot0_src rot_in0 100
+Rrot1 rot1_src rot_in1 100
+Rrot2 rot2_src rot_in2 100
+Rrot3 rot3_src rot_in3 100
 
 * trim code from the bits
 Vtrim0 trim0_src 0 {vdd*trim_bit0}

@@ -6,15 +6,16 @@ vdrv vdrv 0 {vdd}
 vgnd vgnd 0 {vdd/3}
 vcmo vcmo 0 {vdd/2}
 
-* one-hot phase ring, 50 ps edges through 500 ohm
-vp0 p0 0 pulse(0 {vdd} 1n 50p 50p 4.95n 20n)
-vp1 p1 0 pulse(0 {vdd} 6n 50p 50p 4.95n 20n)
-vp2 p2 0 pulse(0 {vdd} 11n 50p 50p 4.95n 20n)
-vp3 p3 0 pulse(0 {vdd} 16n 50p 50p 4.95n 20n)
-rp0 p0 ph0 500
-rp1 p1 ph1 500
-rp2 p2 ph2 500
-rp3 p3 ph3 500
+* one-hot phase ring from the phase generator, 50 ps edges through 500 ohm
+.param start=1n
+.param edge=50p
+.param q_stretch=0
+Vrot_en rot_en 0 0
+.include $ROOT/benches/phasegen.inc
+rp0 ph0_src ph0 500
+rp1 ph1_src ph1 500
+rp2 ph2_src ph2 500
+rp3 ph3_src ph3 500
 
 * trim code 8
 vt0 trim0 0 0
@@ -56,24 +57,23 @@ vrb3 rotb3 0 {vdd}
 
 .options method=gear reltol=1e-4
 .control
-* switch threshold at its source level
-op
+* Icarus runs once a process, so no operating point comes before the transient
+* three ring cycles, the last one measured
+save v(g0) v(g1) v(g2) v(g3) v(ph0) v(ph1) v(ph2) v(ph3) v(vdd) v(vgnd) i(vdrv)
+tran 5p 64n 0 10p
+meas tran drv_current avg i(vdrv) from=41n to=61n
+let supply = mean(v(vdd))
+let level = mean(v(vgnd))
+let power_mw = -drv_current * supply * 1e3
+echo "power_mw = $&power_mw" > phdrv_levels.txt
+
+* switch threshold at its source level, read at the end of the run
 let vth_i = @n.xvth_i.nsg13_lv_nmos[vth]
 let vth_q = @n.xvth_q.nsg13_lv_nmos[vth]
-let level = v(vgnd)
-let supply = v(vdd)
-set supply_v = $&supply
-echo "vdd = $&supply" > phdrv_levels.txt
+echo "vdd = $&supply" >> phdrv_levels.txt
 echo "vgnd = $&level" >> phdrv_levels.txt
 echo "vth_i = $&vth_i" >> phdrv_levels.txt
 echo "vth_q = $&vth_q" >> phdrv_levels.txt
-
-* three ring cycles, the last one measured
-save v(g0) v(g1) v(g2) v(g3) v(ph0) v(ph1) v(ph2) v(ph3) i(vdrv)
-tran 5p 64n 0 10p
-meas tran drv_current avg i(vdrv) from=41n to=61n
-let power_mw = -drv_current * $supply_v * 1e3
-echo "power_mw = $&power_mw" >> phdrv_levels.txt
 wrdata phdrv_wave.txt v(g0) v(g1) v(g2) v(g3) v(ph0) v(ph1) v(ph2) v(ph3)
 .endc
 .end

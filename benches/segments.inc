@@ -20,12 +20,5 @@ Bifn ifn_src 0 V = vcm_in - amplitude/2*(v(weight_cos)*cos(2*pi*tone_hz*time) - 
 Rifp ifp_src ifp 50
 Rifn ifn_src ifn 50
 
-* rotation state, one-hot, advancing at every boundary up to hold_at
-Vrot0 rot0_src 0 PULSE({vdd} 0 {start+window} {edge} {edge} {3*window-edge} {4*window} {cycles})
-Vrot1 rot1_src 0 PULSE(0 {vdd} {start+window} {edge} {edge} {window-edge} {4*window} {cycles})
-Vrot2 rot2_src 0 PULSE(0 {vdd} {start+2*window} {edge} {edge} {window-edge} {4*window} {cycles})
-Vrot3 rot3_src 0 PULSE(0 {vdd} {start+3*window} {edge} {edge} {window-edge} {4*window} {cycles})
-Rrot0 rot0_src rot_in0 100
-Rrot1 rot1_src rot_in1 100
-Rrot2 rot2_src rot_in2 100
-Rrot3 rot3_src rot_in3 100
+* rotation enabled up to hold_at, so that it stops in state 0
+Vrot_en rot_en 0 PWL(0 {vdd} {t_hold+2.5n} {vdd} {t_hold+2.5n+edge} 0)

@@ -1,6 +1,7 @@
 """Rotation-held benches: window charges, range check and the trim bench's record"""
 
 import math
+import os
 
 import numpy as np
 import pytest
@@ -83,15 +84,33 @@ def test_weight_sources_step_at_boundaries():
     assert "Vweight_cos" in text and "Vweight_sin" in text
 
 
-def test_session_runs_and_fails_loudly(tmp_path):
-    # a one-resistor deck: a good step returns, a step that ngspice rejects raises
-    deck = tmp_path / "divider.sp"
-    deck.write_text("* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.end\n")
-    session = imagetrim.Session(str(deck), str(tmp_path))
-    try:
-        output = session.command("op\nprint v(b)")
-        assert "5.000000e-01" in output
-        with pytest.raises(RuntimeError):
-            session.command("print v(nonexistent_node)\nlet broken = ")
-    finally:
-        session.close()
+def test_ngspice_run_passes_and_fails_loudly(tmp_path):
+    # a one-resistor deck runs; a deck that ngspice rejects raises
+    good = tmp_path / "divider.sp"
+    good.write_text("* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n")
+    imagetrim.run_ngspice(str(good), str(tmp_path), "divider")
+    assert "5.000000e-01" in (tmp_path / "divider.log").read_text()
+    bad = tmp_path / "broken.sp"
+    bad.write_text("* broken\nV1 a 0 1\nR1 a b 1k\n.control\nop\nprint v(nonexistent_node)\n.endc\n.end\n")
+    with pytest.raises(RuntimeError):
+        imagetrim.run_ngspice(str(bad), str(tmp_path), "broken")
+
+
+def test_bench_file_inlines_the_phase_generator():
+    text = imagetrim.bench_file("drive.inc")
+    assert "$ROOT" not in text
+    assert "d_cosim" in text
+    assert os.path.join(imagetrim.ROOT, "build", "cosim", "phasegen.vvp") in text
+
+
+def test_ngspice_run_fails_without_the_logic(tmp_path):
+    # d_cosim only warns when its Icarus file is missing, which must still fail
+    deck = tmp_path / "nologic.sp"
+    deck.write_text(
+        "* missing logic\nVclk clk 0 PULSE(0 1 0 50p 50p 2.45n 5n)\n"
+        ".model tobits adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)\n"
+        f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{tmp_path}/absent.vvp\"] delay=1p\n"
+        "Abits [clk] [clk_d] tobits\nAlogic [clk_d] [out_d] logic\n"
+        ".control\ntran 1n 10n\n.endc\n.end\n")
+    with pytest.raises(RuntimeError):
+        imagetrim.run_ngspice(str(deck), str(tmp_path), "nologic")

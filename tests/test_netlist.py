@@ -31,3 +31,16 @@ def test_garbled_core_fails(tmp_path):
     missing.write_text("* nothing\n")
     with pytest.raises(ValueError):
         netlist.core_capacitors(str(missing))
+
+
+def test_dummy_units_are_not_counted(tmp_path):
+    # an extracted core lists its dummy ring as units with both plates on vss
+    lines = [".subckt core a b"]
+    for index, (top, bottom) in enumerate([("oip", "sip"), ("oqp", "sqp"), ("oin", "sin"), ("oqn", "sqn")]):
+        lines.append(f"X{index} {top} {bottom} cap_cmim l=23.09u w=23.09u")
+        lines.append(f"X{index + 10} top{index} bot{index} cap_cmim l=23.09u w=23.09u")
+    lines += ["X20 vss vss cap_cmim l=23.09u w=23.09u", "X21 vss vss cap_cmim l=23.09u w=23.09u", ".ends"]
+    core = tmp_path / "core.spice"
+    core.write_text("\n".join(lines) + "\n")
+    feedback, rotating = netlist.core_capacitors(str(core))
+    assert len(feedback) == 4 and len(rotating) == 4

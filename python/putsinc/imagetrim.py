@@ -20,7 +20,6 @@ TESTER_TEMP = 27.0
 PHASES_DEG = (0, 90, 180, 270)
 WINDOWS_PER_PHASE = 2
 SETTLE_WINDOWS = 2
-MARKER = "imagetrim_step_done"
 
 PARAMS = {
     "tone_hz": 50e6,
@@ -62,9 +61,17 @@ def weight_sources():
 
 
 def bench_file(name):
-    """Text of a shared bench file with the project root filled in"""
+    """Text of a shared bench file with the project root filled in and its own includes inlined"""
     with open(os.path.join(ROOT, "benches", name)) as handle:
-        return handle.read().replace("$ROOT", ROOT)
+        text = handle.read()
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("$ROOT/benches/"):
+            lines.append(bench_file(words[1][len("$ROOT/benches/"):]))
+        else:
+            lines.append(line.replace("$ROOT", ROOT))
+    return "\n".join(lines) + "\n"
 
 
 def deck_text(header, netlist):
@@ -95,61 +102,50 @@ Rifn ifn_src ifn 50
 """
 
 
-class Session:
-    """One ngspice process in pipe mode, so that the mismatch draw stays the same"""
-
-    def __init__(self, deck, folder):
-        self.folder = folder
-        self.process = subprocess.Popen(
-            ["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.log = open(os.path.join(folder, "ngspice.log"), "w")
-        self.command("echo loaded")
-
-    def command(self, text):
-        """Send commands and wait for them to finish; fail on an ngspice error"""
-        self.process.stdin.write(text + f"\necho {MARKER}\n")
-        self.process.stdin.flush()
-        output = []
-        for line in self.process.stdout:
-            self.log.write(line)
-            self.log.flush()
-            # the prompt echoes the command itself, so only the bare marker counts
-            if line.strip() == MARKER:
-                break
-            output.append(line)
-        else:
-            raise RuntimeError("ngspice stopped before finishing a step")
-        text_out = "".join(output)
-        # a singular matrix that gmin stepping recovers is only a warning
-        for bad in ("Error", "error:", "aborted", "Timestep too small"):
-            if bad in text_out:
-                raise RuntimeError(f"ngspice reported '{bad}' in a step, see ngspice.log")
-        return text_out
-
-    def close(self):
-        self.process.stdin.write("quit\n")
-        self.process.stdin.close()
-        self.process.wait()
-        self.log.close()
+def run_ngspice(deck, folder, label):
+    """One ngspice process; fail on an error in its log"""
+    log_path = os.path.join(folder, f"{label}.log")
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with open(log_path) as log:
+        text = log.read()
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice exited with {result.returncode}, see {log_path}")
+    # a singular matrix that gmin stepping recovers is only a warning
+    bad_words = ("Error", "error:", "aborted", "Timestep too small", "is not available",
+                 "Unable to open", "mismatched XSPICE/co-simulator")
+    for bad in bad_words:
+        if bad in text:
+            raise RuntimeError(f"ngspice reported '{bad}', see {log_path}")
 
 
-def measure(session, vdd, temp, code, label):
-    """One transient at the given supply, temperature and code; returns the window charges"""
+def measure(folder, base_deck, vdd, temp, code, label):
+    """One transient at the given supply, temperature and code; returns the window charges
+
+    The phase generator in Icarus runs once a process, so each measurement is
+    its own process. The header's fixed seed gives every process the same
+    mismatch draw, as alterparam and reset would in one session.
+    """
     alters = [f"alterparam vdd={vdd:.6g}"]
     alters += [f"alterparam trim_bit{bit}={(code >> bit) & 1}" for bit in range(4)]
-    output = os.path.join(session.folder, f"{label}.dat")
+    output = os.path.join(folder, f"{label}.dat")
     if os.path.exists(output):
         os.remove(output)
-    print(f"imagetrim: {label}: {vdd} V, {temp} C, code {code}", file=sys.stderr, flush=True)
-    session.command("\n".join(alters + [
+    control = "\n".join([".control"] + alters + [
         "reset",
         f"option temp={temp:.6g}",
         f"save {heldbench.SAVED}",
         f"tran 0.25n {stop_time():.6g}",
         f"linearize {heldbench.SAVED}",
         f"wrdata {label}.dat {heldbench.SAVED}",
-    ]))
+        ".endc",
+        ".end",
+    ])
+    deck = os.path.join(folder, f"{label}.sp")
+    with open(deck, "w") as handle:
+        handle.write(base_deck.replace(".end\n", control + "\n"))
+    print(f"imagetrim: {label}: {vdd} V, {temp} C, code {code}", file=sys.stderr, flush=True)
+    run_ngspice(deck, folder, label)
     columns = records.read_columns(output, heldbench.OUTPUTS)
     return windows_from_record(columns)
 
@@ -181,26 +177,20 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
-    deck = os.path.join(folder, "imagetrim.sp")
-    with open(deck, "w") as handle:
-        handle.write(deck_text(header, netlist))
+    base_deck = deck_text(header, netlist)
 
-    session = Session(deck, folder)
-    try:
-        # choose the code as a tester would
-        tester = measure(session, TESTER_VDD, TESTER_TEMP, FIXED_CODE, "tester")
-        ratio, tester_rejection = report("tester, code 8", tester)
-        code = pick_code(ratio)
+    # choose the code as a tester would
+    tester = measure(folder, base_deck, TESTER_VDD, TESTER_TEMP, FIXED_CODE, "tester")
+    ratio, tester_rejection = report("tester, code 8", tester)
+    code = pick_code(ratio)
 
-        # hold it at the corner; at the tester's own conditions and code the run is the same
-        at_tester = math.isclose(vdd, TESTER_VDD) and math.isclose(temp, TESTER_TEMP)
-        if at_tester and code == FIXED_CODE:
-            print("imagetrim: corner and code equal the tester's, its reading stands", file=sys.stderr)
-            trimmed = tester_rejection
-        else:
-            _, trimmed = report(f"corner, code {code}", measure(session, vdd, temp, code, "trimmed"))
-    finally:
-        session.close()
+    # hold it at the corner; at the tester's own conditions and code the run is the same
+    at_tester = math.isclose(vdd, TESTER_VDD) and math.isclose(temp, TESTER_TEMP)
+    if at_tester and code == FIXED_CODE:
+        print("imagetrim: corner and code equal the tester's, its reading stands", file=sys.stderr)
+        trimmed = tester_rejection
+    else:
+        _, trimmed = report(f"corner, code {code}", measure(folder, base_deck, vdd, temp, code, "trimmed"))
 
     records.print_figure("irr_db", trimmed)
     records.print_figure("irr_pretrim_db", tester_rejection)

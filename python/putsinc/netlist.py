@@ -47,6 +47,10 @@ def core_capacitors(path=CORE):
         if "cap_cmim" not in words:
             continue
         plus, minus = words[1], words[2]
+
+        # skip the dummy ring, whose plates are tied together
+        if plus == minus:
+            continue
         params = dict(word.split("=", 1) for word in words if "=" in word)
         value = cmim_farad(spice_number(params["w"]), spice_number(params["l"]))
         if (plus, minus) in FEEDBACK_PAIRS:
