@@ -13,7 +13,7 @@ module model_run;
     real out_i, out_q;
 
     real tone_hz, amplitude, phase_deg, step_ns;
-    int windows, code, handle, taken;
+    int windows, tone_windows, code, handle, taken;
     string record;
     bit running = 0;
 
@@ -31,6 +31,7 @@ module model_run;
         if (!$value$plusargs("phase_deg=%f", phase_deg)) phase_deg = 0.0;
         if (!$value$plusargs("step_ns=%f", step_ns)) step_ns = 0.25;
         if (!$value$plusargs("trim=%d", code)) code = 8;
+        if (!$value$plusargs("tone_windows=%d", tone_windows)) tone_windows = 0;
         if ($test$plusargs("held")) rot_en = 0;
         trim = code[3:0];
         handle = $fopen(record, "w");
@@ -45,11 +46,13 @@ module model_run;
 
     // hold each step's mid-point value, so that the model's integral is the mid-point rule
     initial begin
-        real start;
         wait (running);
-        start = $realtime;
         forever begin
-            vin = amplitude * $cos(6.283185307179586 * tone_hz * ($realtime + 0.5 * step_ns) * 1e-9
+            // a tone limited to tone_windows stops at a boundary, for the free response
+            if (tone_windows > 0 && taken > tone_windows)
+                vin = 0.0;
+            else
+                vin = amplitude * $cos(6.283185307179586 * tone_hz * ($realtime + 0.5 * step_ns) * 1e-9
                                    + phase_deg * 3.141592653589793 / 180.0);
             #(step_ns);
         end
