@@ -53,17 +53,18 @@ def test_imbalance_without_charge_fails():
         modelbench.imbalance_parameters([1e-13, 0], 50e6)
 
 
-def synthetic_transistor_record(charges, matrix, amplitude, frequency):
+def synthetic_transistor_record(charges, matrix, amplitude, frequency, offset=(3e-4, -2e-4)):
     """Boundary states of held windows, then the free response, on a 1 ns grid"""
     states = [np.zeros(2)]
-    phases = list(modelbench.HELD_PHASES_DEG) + [0]
+    phases = [phase for phase in modelbench.HELD_PHASES_DEG for _ in range(modelbench.WINDOWS_PER_PHASE)] + [0]
+    held = len(phases) - 1
     for index, phase in enumerate(phases):
         start = modelbench.START + (modelbench.TONE_FROM + index) * modelbench.WINDOW
         step = np.real(np.asarray(charges) * np.exp(1j * (2 * math.pi * frequency * start + math.radians(phase))))
-        previous = states[-1] if index < len(modelbench.HELD_PHASES_DEG) else matrix @ states[-1]
-        states.append(previous + step)
+        previous = states[-1] if index < held else matrix @ states[-1]
+        states.append(previous + step + np.asarray(offset))
     while len(states) < modelbench.STOP_AT - modelbench.TONE_FROM + 1:
-        states.append(matrix @ states[-1])
+        states.append(matrix @ states[-1] + np.asarray(offset))
     time_s = np.arange(0, modelbench.START + modelbench.STOP_AT * modelbench.WINDOW + 2e-9, 1e-9)
     index = np.clip(np.floor((time_s - modelbench.START) / modelbench.WINDOW + 1e-6).astype(int)
                     - modelbench.TONE_FROM, 0, len(states) - 1)
@@ -98,6 +99,27 @@ def test_transistor_record_out_of_range_fails():
     columns = synthetic_transistor_record(np.array([2.0, 2.0j]), iirmap.matrix_from_parts(sampler.pole), 0.1, frequency)
     with pytest.raises(ValueError):
         modelbench.transistor_gain(columns, frequency)
+
+
+def test_map_with_known_offset():
+    sampler = Sampler()
+    matrix = iirmap.matrix_from_parts(sampler.pole, 0.002 - 0.001j)
+    offset = np.array([1e-4, -3e-4])
+    states = [np.array([0.02, -0.01])]
+    for _ in range(10):
+        states.append(matrix @ states[-1] + offset)
+    states = np.array(states)
+    found = modelbench.fit_map_with_offset(states[:-1], states[1:], offset)
+    assert np.allclose(found.matrix, matrix, atol=1e-9)
+    # the offset taken with the wrong sign must show
+    wrong = modelbench.fit_map_with_offset(states[:-1], states[1:], -offset)
+    assert abs(abs(wrong.pole) - abs(sampler.pole)) > 1e-3
+
+
+def test_map_with_too_few_pairs_fails():
+    states = np.ones((5, 2))
+    with pytest.raises(ValueError):
+        modelbench.fit_map_with_offset(states[:-1], states[1:], np.zeros(2))
 
 
 def synthetic_z(amplitude_z, noise_rms, count=1400, seed=3):

@@ -29,9 +29,10 @@ START = 20e-9
 WINDOW = 160e-9
 EDGE = 50e-12
 AMPLITUDE = 0.1
-HELD_PHASES_DEG = (0, 90, 180, 270)
-TONE_FROM = 1
-RUN_FROM = TONE_FROM + len(HELD_PHASES_DEG)
+HELD_PHASES_DEG = (0, 120, 240)
+WINDOWS_PER_PHASE = 2
+TONE_FROM = 0
+RUN_FROM = TONE_FROM + WINDOWS_PER_PHASE * len(HELD_PHASES_DEG)
 FREE_FROM = RUN_FROM + 1
 STOP_AT = FREE_FROM + iirmap.MIN_PAIRS
 
@@ -213,8 +214,8 @@ def tone_hz(sampler):
 
 
 def weight_sources():
-    """Tone weights: one held window at each phase, then one more at 0 degrees while rotation starts"""
-    phases = list(HELD_PHASES_DEG) + [0]
+    """Tone weights: two held windows at each phase, then one more at 0 degrees while rotation starts"""
+    phases = [phase for phase in HELD_PHASES_DEG for _ in range(WINDOWS_PER_PHASE)] + [0]
     cosine, sine = [(0.0, 0.0)], [(0.0, 0.0)]
     for index, phase in enumerate(phases + [None]):
         edge = START + (TONE_FROM + index) * WINDOW
@@ -278,13 +279,38 @@ def boundaries(first, last):
 
 
 def held_charges(columns, frequency_hz):
-    """Window charges G of I and Q and the lag at the boundary, from the held windows"""
-    times = boundaries(TONE_FROM, RUN_FROM)
-    steps = np.diff(heldbench.across_states(columns, times), axis=0)
-    phases = 2 * math.pi * frequency_hz * times[:-1] + np.radians(HELD_PHASES_DEG)
-    charges, _, residual = iirmap.fit_tone(steps, phases)
-    lag, _, _ = iirmap.fit_tone(heldbench.lag_states(columns, times[1:]), phases)
-    return charges, lag, residual
+    """Window charges G of I and Q, the charge c that follows no tone, and the lag at the boundary
+
+    Only the second window at each phase is used, because the tone's phase step at a
+    boundary leaves a transient in the first tap, which is an I tap.
+    """
+    starts = boundaries(TONE_FROM, RUN_FROM)[WINDOWS_PER_PHASE - 1:-1:WINDOWS_PER_PHASE]
+    ends = starts + WINDOW
+    steps = heldbench.across_states(columns, ends) - heldbench.across_states(columns, starts)
+    phases = 2 * math.pi * frequency_hz * starts + np.radians(HELD_PHASES_DEG)
+    charges, offset, _ = iirmap.fit_tone(steps, phases)
+    lag, _, _ = iirmap.fit_tone(heldbench.lag_states(columns, ends), phases)
+    return charges, offset, lag
+
+
+def fit_map_with_offset(before, after, offset):
+    """M of after = M before + c with c known, by least squares
+
+    Ten windows of free response turn the state by only 50 degrees, where a free c trades
+    with M, so c is taken from the held windows, where the same charge follows no tone.
+    """
+    before = np.asarray(before, dtype=float)
+    after = np.asarray(after, dtype=float)
+    if before.shape != after.shape or before.ndim != 2 or before.shape[1] != 2:
+        raise ValueError(f"states must be two (n, 2) arrays, got {before.shape} and {after.shape}")
+    if before.shape[0] < iirmap.MIN_PAIRS:
+        raise ValueError(f"need at least {iirmap.MIN_PAIRS} pairs of states, got {before.shape[0]}")
+    if np.linalg.matrix_rank(before) < 2:
+        raise ValueError("the free response does not excite both I and Q")
+    solution, *_ = np.linalg.lstsq(before, after - np.asarray(offset, dtype=float), rcond=None)
+    residual = after - np.asarray(offset) - before @ solution
+    return iirmap.WindowMap(matrix=solution.T.copy(), offset=np.asarray(offset, dtype=float).copy(),
+                            rms_residual=float(np.sqrt(np.mean(residual ** 2))))
 
 
 def ideal_ratio(frequency_hz, sampler=None):
@@ -310,11 +336,11 @@ def imbalance_parameters(charges, frequency_hz):
 def transistor_gain(columns, frequency_hz):
     """Passband gain in dB from the held charges and the free-response map, with the window charges"""
     heldbench.check_range(columns, boundaries(TONE_FROM, TONE_FROM)[0])
-    charges, lag, _ = held_charges(columns, frequency_hz)
+    charges, offset, lag = held_charges(columns, frequency_hz)
     times = boundaries(FREE_FROM, STOP_AT)
-    window_map = iirmap.fit_map(heldbench.across_states(columns, times[:-1]),
-                                heldbench.across_states(columns, times[1:]))
-    segment = (columns["time"] >= START + TONE_FROM * WINDOW + 2e-9) & (columns["time"] <= START + (TONE_FROM + 1) * WINDOW)
+    window_map = fit_map_with_offset(heldbench.across_states(columns, times[:-1]),
+                                     heldbench.across_states(columns, times[1:]), offset)
+    segment = (columns["time"] >= START + (TONE_FROM + 1) * WINDOW) & (columns["time"] <= START + (TONE_FROM + 2) * WINDOW)
     amplitude = lowif.tone_amplitude(columns["time"][segment], columns["ifp"][segment] - columns["ifn"][segment],
                                      frequency_hz)
     step = math.remainder(2 * math.pi * frequency_hz * WINDOW, 2 * math.pi)
