@@ -4,7 +4,7 @@ CONFIG = signoff/putsinc.toml
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: cosim flow test sampler signoff tables bench qphase running crossings gds layout plots clean
+.PHONY: cosim flow logic model test sampler signoff tables bench qphase production running crossings gds layout plots datasheet clean
 
 # tests of the reference, the model and every measurement
 test:
@@ -20,6 +20,14 @@ build/cosim/phasegen.vvp: rtl/phasegen.sv benches/phasegen_cosim.sv
 # phase generator through the OpenROAD flow, about 1.5 minutes on 2 cores
 flow:
 	$(PYTHON) flow/run.py
+
+# logic bench and reset test in Icarus
+logic:
+	$(PYTHON) tb/run.py
+
+# real-number model against the transistors at one corner: make model CORNER=slow
+model: cosim
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # whole sampler at the typical corner
 sampler: cosim
@@ -52,11 +60,17 @@ layout: gds
 	signoff extract layout/magic.toml core
 	$(PYTHON) -m putsinc.fingers build/extracted/core.spice build/layout/core.spice
 
-# pictures of the drawn core and of the image rejection of the last signoff run
+# datasheet pictures of the drawn core and of the last signoff run
 plots:
 	klayout -zz -r layout/plot.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png
-	$(PYTHON) -m putsinc.plots build/signoff/putsinc/spec/values.csv doc/image_rejection.png \
-		"core extracted, other blocks schematic"
+	$(PYTHON) -m putsinc.plots build/signoff/putsinc/spec/values.csv doc build/layout/core.spice
+
+# datasheet table of figures from the last whole signoff runs
+RUN ?= the last whole signoff run
+datasheet:
+	$(PYTHON) -m putsinc.datasheet --config $(CONFIG) --config signoff/core.toml \
+		--values build/signoff/putsinc/spec/values.csv --values build/signoff/core/spec/values.csv \
+		--run "$(RUN)" --out doc/datasheet_figures.rst
 
 clean:
 	rm -rf build
@@ -64,6 +78,15 @@ clean:
 # trim test with a planted Q-phase lengthening of each sign, about two CPU hours
 qphase:
 	$(PYTHON) benches/qphase.py
+
+# production trim on the transistors with a planted Q-phase change of each sign, about
+# 70 CPU minutes and 35 minutes a sign, with at most three ngspice runs at once
+production:
+	signoff sim benches/production.toml production --corner tt --samples 0 --at=q_stretch=1e-10 \
+		--out build/production/plus
+	signoff sim benches/production.toml production --corner tt --samples 0 --at=q_stretch=-1e-10 \
+		--out build/production/minus
+	$(PYTHON) benches/production.py --summary build/production/plus build/production/minus
 
 # 100 windows of the running sampler from a settled start, about an hour of CPU
 running:

@@ -5,7 +5,8 @@ These notes keep the decisions that the netlists cannot show, each design failur
 while the first cut was built with its cause and fix, and the CPU time of every bench.
 Every figure names the bench and corner that made it. A figure inside a design-failure
 entry comes from that block's own bench, or its ``.noise`` run, on the version that the
-entry describes. All figures here come from the schematic (no block is drawn yet).
+entry describes. Figures come from the schematic unless they say that the core was
+extracted or that they come from the real-number model.
 
 Headroom at the slow corner
 ---------------------------
@@ -464,6 +465,251 @@ design review (rows 18 to 21) worked these through.
   build therefore draws only the GDS (``make gds``), and LVS catches it. The rotation gate
   fault changes the schematic and the drawing alike, so its extraction matches, and the
   ``rotation_switch`` row catches it at 238.8 ns at slow.
+
+Phase generator and co-simulation
+---------------------------------
+
+Every bench whose circuit runs with clocks (``sampler``, ``imagetrim``, ``alias``,
+``phdrv``, ``model`` and the production trim) takes ``ph[3:0]`` and ``rot[3:0]`` from
+``rtl/phasegen.sv`` through ngspice's d_cosim with Icarus (``benches/phasegen.inc``). The
+bench clock, ``rst_n`` and ``rot_en`` pass through an ``adc_bridge`` at half supply. Each
+logic output carries 100 ps of clock-to-output delay in a ``d_buffer`` and leaves through a
+``dac_bridge`` with 50 ps edges, then through the same 100 ohm as the earlier sources. The
+clock is placed so that the phase edges cross half supply where the source edges did. The
+benches ``rotswitch``, ``trimslice`` and ``coreslice`` hold static gates and have no logic.
+
+Three failures came with the co-simulation:
+
+* Icarus starts once in an ngspice process. A second analysis in the same process (an
+  ``op`` before the ``tran``, or a second ``tran`` after ``reset``) hung or failed in the
+  runs of the trim bench. Every measurement with the logic is now its own ngspice process.
+  The header's fixed seed gives each process the same mismatch draw, which a run of two
+  processes with one seed showed.
+* When the Icarus image is missing, ngspice only warns, and in 11 of 20 runs of a small
+  deck it hung until a 20 s limit stopped it (the other 9 ended). A test of that case hung
+  for 25 minutes. ``imagetrim.run_ngspice`` now checks every ``sim_args`` image before it
+  starts ngspice, and the test fails at once.
+* The model bench's transistor run failed at slow with "Transient op failed" (its first
+  run, on the extracted core). A copy of the deck with the logic replaced by fixed levels
+  failed the same way with every rotation input low, and converged with ``rot_in0`` high.
+  Until the logic's first clock every rotation switch is open, so the rotating capacitors
+  float at the operating point. ``benches/settled.inc`` now gives their plates the
+  settled levels (top at vcmo, bottom at vgnd) with ``.ic``, and the same deck converges at
+  slow. ``imagetrim``, ``alias`` and the production trim use the same file.
+
+The logic bench (``tb/phasegen_tb.sv``, ``make logic``) checks phase order, one-hot at every
+clock, 32 taps a window, the rotation order I+, Q-, I-, Q+, the position of ``sync``, the
+hold and release of ``rot_en`` and a reset in mid-window, around the model. The reset test
+(``tb/phasegen_reset_tb.sv``) starts from unknown registers with ``rot_en`` unknown and
+counts every X or Z on an output after two reset edges.
+
+The OpenROAD flow (``flow/run.py``, ``make flow``) runs the kit's stock flow on
+``phasegen`` with sg13g2 cells. It repairs timing at the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty corners with 0.1 ns of margin, and then times the routed design at
+each corner with its own Liberty, the extracted SPEF and a 5 % derate. Outputs carry 20 fF
+and 1 ns of output delay, which keeps part of the phase for the analog driver. Only the
+nominal RC set is extracted, and the flow stops after detailed routing. The core is 75 um
+square in a 110 um die, because the platform's TopMetal1 straps do not fit a smaller one.
+
+Real-number model
+-----------------
+
+``model/putsinc_model.sv`` integrates the transconductor's current, gm (v + a3 v^3) with
+its input noise, into the four integrators as ``phasegen``'s phases steer it. The Q share
+carries the Q gain error and the trim step, and a Q skew delays the Q edges. Each output
+follows its state through one pole of the opamp's settling time, scaled by the finite gain
+A/(1 + A), and at a boundary the rotating capacitors share charge with the feedback
+capacitors as CF and CR set, with kT/C noise from a seeded generator. The ``model`` bench
+(``benches/model.py``) takes every parameter from block runs at the corner it runs at:
+gm and a3 from the two-tone ``im3`` deck, the opamp's gain at 1 kHz and its settling time
+from the ``integrator_loop`` deck, the noise densities and the dump resistance from the
+``.noise`` deck, CF and CR from the core netlist's unit counts and one unit's capacitance
+at the corner, and the Q gain and skew from the transistor run's window charges. The
+transistor run holds the rotation for six windows at input phases of 0, 120 and 240
+degrees and then runs it for a free response of ten windows. Its passband gain comes from
+the held charges and the fitted one-window map, and the model's from 1024 windows of the
+same tone in Icarus after 160 windows of settling.
+
+The development runs (``signoff sim signoff/putsinc.toml model --corner C``, extracted
+core) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - gm (uS)
+     - 170.75
+     - 158.73
+     - 185.17
+   * - a3 (1/V^2)
+     - -0.238
+     - -0.256
+     - -0.233
+   * - opamp loop gain at 1 kHz
+     - 357.5
+     - 411.2
+     - 241.8
+   * - CF, CR (pF)
+     - 27.32, 2.41
+     - 30.03, 2.65
+     - 24.60, 2.17
+   * - transistor passband gain (dB)
+     - 14.133
+     - 12.877
+     - 15.652
+   * - model passband gain (dB)
+     - 14.196
+     - 12.740
+     - 15.795
+   * - ``gain_error_db``
+     - 0.063
+     - 0.137
+     - 0.143
+   * - ``sndr_db``
+     - 75.6
+     - 77.2
+     - 75.1
+   * - CPU (s)
+     - 890
+     - 1020
+     - 1212
+
+The tt and fast runs were made before the rotating capacitors got their ``.ic`` (phase
+generator and co-simulation, above), and the slow run after it.
+
+Planted faults
+--------------
+
+Four planted faults run in CI, each a patch that ``signoff`` applies to a copy:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - ``rotation_pmos_gate``
+     - the PMOS of every rotation gate takes the NMOS's gate signal
+     - ``rotation_switch``
+   * - ``gm_tail_multiplier``
+     - the tail of the transconductor's local feedback amplifier left at one bias unit in
+       place of 24
+     - ``im3``
+   * - ``cf_row_to_q`` (``signoff/core.toml``)
+     - the top I+ row of the capacitor array wired to Q+
+     - LVS
+   * - ``rotation_wrap``
+     - the rotation counter wraps after rot2, so the Q+ place never comes
+     - ``logic_bench``
+
+``gm_tail_multiplier`` moves the model's figures too. The ``model`` bench at tt on a copy
+with the patch (``signoff sim signoff/putsinc.toml model --corner tt`` in that copy) read
+gm 151.46 uS and a3 -0.906 1/V^2 against 170.75 uS and -0.238 1/V^2, a model passband gain
+of 13.116 dB against 14.196 dB and an SNDR of 72.2 dB against 75.6 dB. The model still
+follows the faulty transistors within 0.22 dB, so ``model_gain`` does not catch it, and
+``im3`` (-43.3 dBc against -45) does. ``tb/run.py`` on a copy with ``rotation_wrap`` read
+``failures = 12019``.
+
+Production trim
+---------------
+
+``python/putsinc/production.py`` is the procedure a tester runs, with rotation on. It
+reads I and Q at the window boundaries for a 50 MHz tone at input phases of 0 and 90
+degrees and for each inverted tone, recovers the window charge as the mean of
+x[n+1] - M x[n] with M from the netlist's CF and CR, and takes half the difference of each
+inverted pair. It measures at code 8 and at codes 0 and 15 for the step, picks the code
+that brings Q's gain to I's, and measures again there. A settled record gives the same
+charge as (I - M) x.
+
+On the model (``tests/test_production.py``, 80 windows a record, the last 16 pairs used)
+the procedure finds the planted Q gain errors and trims them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Before trim (dB)
+     - After trim (dB)
+     - Code
+   * - Q gain -3 %
+     - 36.2
+     - 60.2
+     - 12
+   * - Q gain -1 %
+     - 45.5
+     - 55.3
+     - 9
+   * - Q gain +1 %
+     - 46.3
+     - 57.1
+     - 7
+   * - Q gain +3 %
+     - 36.7
+     - 59.5
+     - 4
+   * - Q 50 ps late
+     - 43.3
+     - 43.3
+     - 8
+   * - Q 50 ps early
+     - 41.1
+     - 41.1
+     - 8
+
+The two skew cases stay below 45 dB, because a gain trim cannot remove a phase error of
+0.78 and 1.01 degrees. They are listed misses of the test, with these figures. A trim with
+its direction reversed moves the +3 % case from 36.7 to 30.7 dB at code 12 and fails the
+test.
+
+``make production`` runs the procedure once on the transistors at tt (extracted core) with
+a planted Q-phase change of +100 and -100 ps. Each code is one ngspice process of 17
+windows from the settled start: one window to settle and four tone segments of four
+windows (0 and 180 degrees, then 90 and 270), the first window after each switch dropped.
+The reader was first written to take the voltage across the feedback capacitors, as the
+held benches do, and then changed to the outputs, which is all that a tester can read. Both
+runs are kept here:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Q stretch
+     - Read at
+     - Code 8: Q/I, phase (deg), image rejection (dB)
+     - Step a code
+     - Chosen code: Q/I, phase (deg), image rejection (dB)
+   * - +100 ps
+     - feedback capacitors
+     - 1.01896, -0.118, 40.49
+     - 0.718 %
+     - code 5: 0.99812, -0.079, 58.65
+   * - -100 ps
+     - feedback capacitors
+     - 0.98581, -0.088, 42.87
+     - 0.706 %
+     - code 10: 1.00025, -0.118, 59.71
+   * - +100 ps
+     - outputs
+     - 1.01018, -1.364, 37.76
+     - 0.713 %
+     - code 7: 1.00368, -1.334, 38.58
+   * - -100 ps
+     - outputs
+     - 0.97543, -1.366, 35.28
+     - 0.696 %
+     - code 12: 1.00347, -1.447, 37.89
+
+Read across the feedback capacitors the trim gains 18.2 and 16.8 dB. At the outputs the
+same dies show Q about 1 % shorter and about 1.25 degrees later at every code. That is the
+summing nodes' lag at the boundary sample (running measurement, above), which a gain trim
+cannot remove. The trim brings the outputs' Q/I to within 0.4 % of one, and the image
+rejection at the outputs moves only from 37.76 to 38.58 dB and from 35.28 to 37.89 dB, held
+near 38 dB by the phase. The running-image entry in signoff/pending keeps these figures. The +100 ps run across the feedback capacitors was
+made before the rotating capacitors got their ``.ic``, and its start state differed by
+less than 0.6 mV, against 30 mV of tone charge a window. Each sign cost 62 to 75 CPU
+minutes, and codes 8, 0 and 15 run as three processes at once.
 
 CPU time
 --------

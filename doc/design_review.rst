@@ -30,7 +30,8 @@ that the design carries, and the test or run in this project that covers it.
        ``test_held_and_running_agree``. Bench ``imagetrim`` (``irr_db``). ``make qphase``
        ran the transistor test with a planted Q-phase change of each sign (design notes,
        trim test). The held figures follow the trim, but the running ones follow the
-       summing nodes' lag at the sample (row 16), so this test is a listed miss
+       summing nodes' lag at the sample (row 16). ``make production`` repeated it with the
+       production procedure (row 11), and the outputs' figures stay a listed miss
        (``running_image`` in signoff/pending).
    * - 2. The transconductor noise budget cannot be met with DC in the rppd and a sink under
        the held node (66.3 to 67.9 dB against 66 dB), and FIR folding was left out.
@@ -96,10 +97,12 @@ that the design carries, and the test or run in this project that covers it.
    * - 11. Trim with rotation held lets the integrators drift into clipping on a tester,
        where there is no ``.ic``. Clipped I and Q look balanced and the part keeps code 8.
      - serious
-     - The production trim must run with rotation on and recover the window charges from
-       the settled I and Q through the known pole. The production procedure is not built
-       yet.
-     - Listed as ``trim_running`` in signoff/pending.
+     - The production trim runs with rotation on and recovers the window charges from
+       I and Q at the boundaries through the pole of the netlist's capacitors.
+     - ``tests/test_production.py``: Q gain errors of -3, -1, +1 and +3 % and a Q skew of
+       each sign on the model, short and settled synthetic records, a reversed trim that
+       must fail. ``make production`` on the transistors at tt with a planted Q-phase
+       change of each sign (design notes, production trim).
    * - 12. Opamp offsets drive charge through the dump path and read as a gain error, so
        the trim creates a real one (34 dB in the worked case).
      - serious
@@ -139,9 +142,10 @@ that the design carries, and the test or run in this project that covers it.
      - serious
      - The new measurement found the cause, the summing nodes' lag at the boundary sample,
        which the held window charges do not see. The trim test was redone on the new
-       measurement. The lag itself is not fixed yet.
-     - ``make qphase`` and ``make running`` (design notes). Listed as ``running_image`` in
-       signoff/pending.
+       measurement and with the production procedure. The lag itself is not fixed.
+     - ``make qphase``, ``make running`` and ``make production`` (design notes). At the
+       outputs Q reads 1.25 degrees later than across the feedback capacitors. Listed as
+       ``running_image`` in signoff/pending.
    * - 17. Thin margins. Start-up took 4.58 us at fast against 5 us, and the gain was
        13.44 dB at tt against the 13 dB floor.
      - minor

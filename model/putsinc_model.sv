@@ -83,7 +83,7 @@ module putsinc_model (
         given[n] = 1;
     endtask
 
-    // read the parameter file, then single overrides
+    // read the parameter file (name value a line, # starts a comment line), then single overrides
     initial begin
         string path, name, text;
         int handle, count;
@@ -98,7 +98,7 @@ module putsinc_model (
             count = $fgets(text, handle);
             if (count == 0)
                 break;
-            if (text == "\n" || text.len() == 0)
+            if (text == "\n" || text.len() == 0 || text[0] == "#")
                 continue;
             count = $sscanf(text, "%s %f", name, value);
             if (count != 2)

@@ -9,7 +9,7 @@ import sys
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 PHASEGEN = os.path.join(ROOT, "rtl", "phasegen.sv")
 MODEL = os.path.join(ROOT, "model", "putsinc_model.sv")
-MODEL_PARAMS = os.path.join(ROOT, "tb", "model_nominal.params")
+MODEL_PARAMS = os.path.join(ROOT, "tests", "cases", "model_nominal.params")
 
 # bench, its sources and the figure it prints
 RUNS = (

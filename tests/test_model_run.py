@@ -31,7 +31,8 @@ def test_iir_centre_and_bandwidth(tmp_path):
 
 def test_image_rejection_of_q_gain_error(tmp_path):
     print("model held windows with q_gain_error 1 %")
-    windows = modelbench.model_held_windows(str(tmp_path), PARAMS, 50e6, 0.1, extra=["+q_gain_error=0.01"])
+    windows = modelbench.model_held_windows(str(tmp_path), PARAMS, 50e6, 0.1, imbalance.PHASES_DEG,
+                                            extra=["+q_gain_error=0.01"])
     ratio, error = imbalance.imbalance(windows)
     rejection = imbalance.image_rejection_db(ratio, error)
     print(f"Q/I {ratio:.5f}, phase {math.degrees(error):+.4f} deg, image rejection {rejection:.2f} dB")
@@ -42,7 +43,7 @@ def test_image_rejection_of_q_gain_error(tmp_path):
 
 def test_q_skew_and_trim(tmp_path):
     print("model held windows with Q 28 ps late and trim code 10")
-    windows = modelbench.model_held_windows(str(tmp_path), PARAMS, 50e6, 0.1,
+    windows = modelbench.model_held_windows(str(tmp_path), PARAMS, 50e6, 0.1, imbalance.PHASES_DEG,
                                             extra=["+q_skew_ps=28", "+trim=10"])
     gain_i, gain_q = imbalance.channel_gains(windows)
     gain_error, skew_ps = modelbench.imbalance_parameters([gain_i, gain_q], 50e6)

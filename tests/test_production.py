@@ -13,13 +13,13 @@ from putsinc.ringmodel import FIXED_CODE
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 CASES = os.path.join(os.path.dirname(__file__), "cases")
-MODEL_PARAMS = os.path.join(CASES, "production_model.params")
+MODEL_PARAMS = os.path.join(CASES, "model_nominal.params")
 POLE = production.pole_from_capacitors(27.2e-12, 2.4e-12)
 STRETCH_DB = 45.0
 
 
-def synthetic_reader(gain_i, gain_q, pole=POLE, offset=(0.0, 0.0), windows=production.MIN_WINDOWS):
-    """Boundary samples of x[k+1] = M x[k] + q for window charges G_I and G_Q(code)"""
+def synthetic_reader(gain_i, gain_q, pole=POLE, offset=(0.0, 0.0), windows=production.MIN_WINDOWS, needed=None):
+    """Boundary samples of x[k+1] = M x[k] + q from a zero start, for window charges G_I and G_Q(code)"""
     matrix = matrix_from_parts(pole)
 
     def reader(code, phase_deg, sign):
@@ -33,6 +33,8 @@ def synthetic_reader(gain_i, gain_q, pole=POLE, offset=(0.0, 0.0), windows=produ
         rows = np.array(rows)
         return rows[:, 0], rows[:, 1]
 
+    if needed is not None:
+        reader.record_windows = needed
     return reader
 
 
@@ -67,6 +69,91 @@ def test_offsets_cancel_between_inverted_tones():
     result = production.measure(reader, FIXED_CODE, POLE)
     assert result.gain_ratio == pytest.approx(1.01, abs=1e-5)
     assert result.phase_error_deg == pytest.approx(-0.3, abs=1e-3)
+
+
+def test_window_charge_of_a_settled_record():
+    matrix = matrix_from_parts(POLE)
+    charge = np.array([0.03, -0.02])
+    settled = np.linalg.solve(np.eye(2) - matrix, charge)
+    states = np.tile(settled, (production.SETTLED_WINDOWS + 1, 1))
+    assert production.window_charge(states, POLE) == pytest.approx(charge, abs=1e-12)
+    assert production.window_charge(states, POLE) == pytest.approx((np.eye(2) - matrix) @ settled, abs=1e-12)
+
+
+# Short records from a zero start, as the transistor reader gives them
+SHORT_WINDOWS = 4
+SHORT_OFFSET = (0.004, -0.003)
+
+
+@pytest.mark.parametrize("ratio, phase_deg", [(1.02, 0.5), (0.98, -0.5), (1.0, 1.5), (1.0, 0.0)])
+def test_measure_short_records(ratio, phase_deg):
+    gain_i = complex(0.8, 0.3)
+    reader = synthetic_reader(gain_i, lambda code: quadrature_of(gain_i, ratio, phase_deg), offset=SHORT_OFFSET,
+                              windows=SHORT_WINDOWS, needed=SHORT_WINDOWS)
+    result = production.measure(reader, FIXED_CODE, POLE)
+    assert result.gain_ratio == pytest.approx(ratio, abs=1e-9)
+    assert result.phase_error_deg == pytest.approx(phase_deg, abs=1e-7)
+
+
+def test_short_and_settled_records_agree():
+    gain_i = complex(0.8, 0.3)
+    gain_q = quadrature_of(gain_i, 1.013, -0.4)
+    settled = production.measure(synthetic_reader(gain_i, lambda code: gain_q), FIXED_CODE, POLE)
+    short = production.measure(synthetic_reader(gain_i, lambda code: gain_q, windows=SHORT_WINDOWS,
+                                                needed=SHORT_WINDOWS), FIXED_CODE, POLE)
+    for phase in (0, 90, 180, 270):
+        assert short.windows[phase] == pytest.approx(settled.windows[phase], abs=1e-7)
+
+
+@pytest.mark.parametrize("magnitude, angle_deg", [(1.01, 1.0), (0.99, -2.0), (1.0, 0.5), (1.002, 0.0)])
+def test_short_records_keep_the_image_rejection_under_a_pole_error(magnitude, angle_deg):
+    # a pole error that is a scalar on Z scales every charge by one complex factor, which
+    # turns the gain and phase errors into each other but leaves their image untouched
+    gain_i = complex(0.8, 0.3)
+    ratio, phase_deg = 1.02, 0.5
+    true_pole = POLE * magnitude * cmath.exp(1j * math.radians(angle_deg))
+    reader = synthetic_reader(gain_i, lambda code: quadrature_of(gain_i, ratio, phase_deg), pole=true_pole,
+                              offset=SHORT_OFFSET, windows=SHORT_WINDOWS, needed=SHORT_WINDOWS)
+    result = production.measure(reader, FIXED_CODE, POLE)
+    expected = imbalance.image_rejection_db(ratio, math.radians(phase_deg))
+    print(f"production: pole off by {magnitude:g} at {angle_deg:+g} degrees: Q/I {result.gain_ratio:.5f}, "
+          f"{result.phase_error_deg:+.3f} degrees, {result.irr_db:.3f} dB against {expected:.3f} dB", flush=True)
+    assert result.irr_db == pytest.approx(expected, abs=1e-6)
+    assert result.gain_ratio == pytest.approx(ratio, abs=0.01)
+
+
+def test_trim_on_short_records():
+    gain_i = complex(0.8, 0.3)
+    reader = synthetic_reader(gain_i, lambda code: quadrature_of(gain_i, 0.975 + 0.0076 * (code - 8), -0.05),
+                              offset=SHORT_OFFSET, windows=SHORT_WINDOWS, needed=SHORT_WINDOWS)
+    result = production.trim(reader, POLE)
+    assert result.step_per_code == pytest.approx(0.0076, rel=1e-6)
+    assert result.code == 11
+    assert result.trimmed.irr_db > 55
+
+
+def test_measure_refuses_a_record_too_short():
+    gain_i = complex(0.8, 0.3)
+    reader = synthetic_reader(gain_i, lambda code: quadrature_of(gain_i, 1.0, 0.0), windows=SHORT_WINDOWS - 1,
+                              needed=SHORT_WINDOWS)
+    with pytest.raises(ValueError, match="at least 4"):
+        production.measure(reader, FIXED_CODE, POLE)
+
+
+@pytest.mark.parametrize("needed", [1, 0, 2.5, None])
+def test_measure_refuses_a_reader_without_pairs(needed):
+    gain_i = complex(0.8, 0.3)
+    reader = synthetic_reader(gain_i, lambda code: quadrature_of(gain_i, 1.0, 0.0), windows=SHORT_WINDOWS)
+    reader.record_windows = needed
+    with pytest.raises(ValueError):
+        production.measure(reader, FIXED_CODE, POLE)
+
+
+def test_window_charge_refuses_too_few_samples():
+    with pytest.raises(ValueError):
+        production.window_charge(np.zeros((3, 2)), POLE, pairs=3)
+    with pytest.raises(ValueError):
+        production.window_charge(np.zeros((4, 3)), POLE, pairs=3)
 
 
 def test_pole_from_capacitors():

@@ -36,6 +36,12 @@ def across_states(columns, times):
     return np.column_stack([across["ip"] - across["in"], across["qp"] - across["qn"]])
 
 
+def output_states(columns, times):
+    """I and Q at the outputs, oip - oin and oqp - oqn, as an (n, 2) array"""
+    values = records.boundary_values(columns, times)
+    return np.column_stack([values["oip"] - values["oin"], values["oqp"] - values["oqn"]])
+
+
 def lag_states(columns, times):
     """I and Q of the summing nodes, the part of the outputs that the opamps still owe"""
     values = records.boundary_values(columns, times)

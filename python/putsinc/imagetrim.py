@@ -5,6 +5,7 @@ The pre-trim figure is the tester's own reading at code 8, on the same die.
 
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -103,7 +104,14 @@ Rifn ifn_src ifn 50
 
 
 def run_ngspice(deck, folder, label):
-    """One ngspice process; fail on an error in its log"""
+    """One ngspice process; fail on an error in its log, else return the log"""
+
+    # check the co-simulation images first, because ngspice can hang on a missing one
+    with open(os.path.join(folder, deck)) as handle:
+        for image in re.findall(r'sim_args\s*=\s*\[\s*"([^"]+)"', handle.read()):
+            if not os.path.isfile(os.path.join(folder, image)):
+                raise RuntimeError(f"the d_cosim image {image} of {deck} is missing")
+
     log_path = os.path.join(folder, f"{label}.log")
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -117,6 +125,7 @@ def run_ngspice(deck, folder, label):
     for bad in bad_words:
         if bad in text:
             raise RuntimeError(f"ngspice reported '{bad}', see {log_path}")
+    return text
 
 
 def measure(folder, base_deck, vdd, temp, code, label):

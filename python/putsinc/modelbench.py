@@ -10,6 +10,7 @@ import sys
 import numpy as np
 
 from putsinc import heldbench, iirmap, loopbench, loopgain, lowif, noisebench, records, spectrum
+from putsinc import imagetrim
 from putsinc.imagetrim import bench_file
 from putsinc.reference import Sampler, pole_centre_and_bandwidth
 from putsinc.ringmodel import FIXED_CODE, I_MINUS, I_PLUS, Q_MINUS, Q_PLUS, TRIM_LSB, Ring, kept_share
@@ -52,17 +53,12 @@ def children_cpu():
 
 
 def run_ngspice(deck, folder, label):
-    """Run one deck in batch mode and return its output; fail on any error"""
+    """Run one deck in its own ngspice process and return its output; fail on any error
+
+    d_cosim starts Icarus once a process, so each deck with the phase generator runs alone.
+    """
     started = children_cpu()
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    with open(os.path.join(folder, f"{label}.log"), "w") as handle:
-        handle.write(text)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {label}, see {label}.log")
-    for bad in ("Error", "error:", "aborted", "Timestep too small"):
-        if bad in text:
-            raise RuntimeError(f"ngspice reported '{bad}' in {label}, see {label}.log")
+    text = imagetrim.run_ngspice(deck, folder, label)
     log(f"{label} done, {children_cpu() - started:.0f} s of CPU")
     return text
 
@@ -251,15 +247,9 @@ Bifn ifn_src 0 V = vcm_in - amplitude/2*(v(weight_cos)*cos(2*pi*tone_hz*time) - 
 Rifp ifp_src ifp 50
 Rifn ifn_src ifn 50
 
-* rotation held in state 0, then advancing at every boundary
-Vrot0 rot0_src 0 PULSE({{vdd}} 0 {run_at:.6g} {{edge}} {{edge}} {{3*window-edge}} {{4*window}})
-Vrot1 rot1_src 0 PULSE(0 {{vdd}} {run_at:.6g} {{edge}} {{edge}} {{window-edge}} {{4*window}})
-Vrot2 rot2_src 0 PULSE(0 {{vdd}} {run_at + WINDOW:.6g} {{edge}} {{edge}} {{window-edge}} {{4*window}})
-Vrot3 rot3_src 0 PULSE(0 {{vdd}} {run_at + 2 * WINDOW:.6g} {{edge}} {{edge}} {{window-edge}} {{4*window}})
-Rrot0 rot0_src rot_in0 100
-Rrot1 rot1_src rot_in1 100
-Rrot2 rot2_src rot_in2 100
-Rrot3 rot3_src rot_in3 100
+* rotation held in state 0, then enabled half a window before run_at, so that
+* the phase generator advances it at that boundary and at every one after
+Vrot_en rot_en 0 PWL(0 0 {run_at - WINDOW / 2:.6g} 0 {run_at - WINDOW / 2 + EDGE:.6g} {{vdd}})
 
 {bench_file("settled.inc")}
 {bench_file("drive.inc")}

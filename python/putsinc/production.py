@@ -37,26 +37,42 @@ def pole_from_netlist(path):
     return pole_from_capacitors(float(np.mean(list(feedback.values()))), float(np.mean(list(rotating.values()))))
 
 
-def settled_state(in_phase, quadrature):
-    """Mean of the last windows of a record, after checking that it is whole"""
+def record_windows(reader):
+    """Boundary samples a record of this reader must hold, MIN_WINDOWS unless the reader sets record_windows"""
+    needed = getattr(reader, "record_windows", MIN_WINDOWS)
+    if not (isinstance(needed, int) and needed >= 2):
+        raise ValueError(f"a reader that needs {needed!r} windows a record gives no pair of samples")
+    return needed
+
+
+def record_states(in_phase, quadrature, needed=MIN_WINDOWS):
+    """I and Q of a record as an (n, 2) array, after checking that it is whole"""
     in_phase = np.asarray(in_phase, dtype=float)
     quadrature = np.asarray(quadrature, dtype=float)
     if in_phase.ndim != 1 or in_phase.shape != quadrature.shape:
         raise ValueError(f"I and Q records differ in shape: {in_phase.shape} and {quadrature.shape}")
-    if in_phase.size < MIN_WINDOWS:
-        raise ValueError(f"record of {in_phase.size} windows, at least {MIN_WINDOWS} needed to settle")
+    if in_phase.size < needed:
+        raise ValueError(f"record of {in_phase.size} windows, at least {needed} needed")
     if not (np.all(np.isfinite(in_phase)) and np.all(np.isfinite(quadrature))):
         raise ValueError("a sample in the record is not finite")
-    return np.array([in_phase[-SETTLED_WINDOWS:].mean(), quadrature[-SETTLED_WINDOWS:].mean()])
+    return np.column_stack([in_phase, quadrature])
 
 
-def window_charge(state, pole):
-    """Charge of one window, in volts across the feedback, from the settled state
+def window_charge(states, pole, pairs=SETTLED_WINDOWS):
+    """Charge of one window, in volts across the feedback: the mean of x[n+1] - M x[n] over the last pairs
 
-    The tone sits at fclk/4, so each window adds the same charge q and the boundary
-    samples settle where x = M x + q.
+    Each window adds the same charge q while the tone sits at fclk/4, so every pair gives
+    q whatever state the record started from. On a settled record, where x = M x + q, this
+    is (I - M) x.
     """
-    return (np.eye(2) - iirmap.matrix_from_parts(pole)) @ np.asarray(state, dtype=float)
+    states = np.asarray(states, dtype=float)
+    if states.ndim != 2 or states.shape[1] != 2:
+        raise ValueError(f"states must be an (n, 2) array, got {states.shape}")
+    if pairs < 1 or states.shape[0] < pairs + 1:
+        raise ValueError(f"{states.shape[0]} samples hold no {pairs} pairs")
+    used = states[-(pairs + 1):]
+    steps = used[1:] - used[:-1] @ iirmap.matrix_from_parts(pole).T
+    return steps.mean(axis=0)
 
 
 @dataclass
@@ -70,6 +86,8 @@ class Measurement:
 
 def measure(reader, code, pole):
     """Window charges at both input phases and both signs, and the imbalance they give"""
+    needed = record_windows(reader)
+    pairs = min(SETTLED_WINDOWS, needed - 1)
     windows = {}
     for phase in PHASES_DEG:
         for sign in SIGNS:
@@ -77,7 +95,7 @@ def measure(reader, code, pole):
             record = reader(code, phase, sign)
             if record is None or len(record) != 2:
                 raise ValueError(f"reader gave no I and Q record at code {code}, phase {phase}, sign {sign}")
-            charge = window_charge(settled_state(*record), pole)
+            charge = window_charge(record_states(*record, needed), pole, pairs)
             windows[phase if sign > 0 else phase + 180] = (float(charge[0]), float(charge[1]))
     gain_ratio, phase_error = imbalance.imbalance(windows)
 
@@ -128,12 +146,12 @@ def trim(reader, pole):
 
 # Icarus reader of the real-number model
 def read_params(path):
-    """Name and value of every line of a model parameter file"""
+    """Name and value of every line of a model parameter file; # starts a comment line"""
     params = {}
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             words = line.split()
-            if not words:
+            if not words or words[0].startswith("#"):
                 continue
             if len(words) != 2:
                 raise ValueError(f"{path}:{number}: expected 'name value', got {line.strip()!r}")
@@ -158,6 +176,8 @@ def read_record(path):
 
 class ModelReader:
     """Runs the real-number model with the phase generator in Icarus, one tone a call"""
+
+    record_windows = MIN_WINDOWS
 
     def __init__(self, params_path, folder, overrides=None, windows=MIN_WINDOWS):
         self.params_path = os.path.abspath(params_path)

@@ -1,0 +1,217 @@
+putsinc IF sampler
+==================
+
+putsinc is a hard IF-sampler macro for a narrowband receiver on IHP SG13G2. You feed it a
+differential IF at 50 MHz, a 200 MHz clock and a 10 uA bias current, and it gives you a
+quadrature low IF at 87.5 kHz as four single-ended integrator outputs, sampled once every
+160 ns window. The sampling is integrative and charge-domain. A transconductor's current is
+steered in four 5 ns phases into the I+, Q+, I- and Q- integrators, so the 32 charge
+samples of a window form a complex sinc FIR at a 6.25 MHz output rate. A rotating
+capacitor on each integrator moves one place at every window boundary and adds a complex
+one-pole IIR centred at +87.5 kHz and 160 kHz wide. The technique follows "A Quadrature
+Charge-Domain Sampler With Embedded FIR and IIR Filtering Functions" (Karvonen, Riley,
+Kurtti and Kostamovaara, IEEE Journal of Solid-State Circuits, February 2006), sections II
+and III.
+
+The figure that matters most is image rejection after production trim. A 4-bit trim of the
+Q window charge sets it, and the trim procedure below picks the code on a tester.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+    clk, rst_n, rot_en ──► [phasegen] ──► ph[3:0] ─────────┐    rot[3:0] ──┐   sync ──► next stage
+                                                           ▼               ▼
+     ifp,ifn      outp,outn                           [phdrv]          [rotdrv]
+     ───────► [gm] ─────────► [core: steering switches, trim slices, CF, CR,
+               ▲ vctl                 rotation switches] ──► [opamp x4] ──► oip oqp oin oqn
+               └──────────── [cmfb] ◄── mean of the four outputs
+     ibias ──► [bias] ──► block bias currents, vgnd = vdd/3, vcmo = vdd/2
+     trim[3:0] ──► [phdrv] (Q slices)
+
+Every analog block is a hand-written SPICE subcircuit under ``spice/``, and
+``spice/sampler.spice`` connects them. ``phasegen`` is synthesisable SystemVerilog
+(``rtl/phasegen.sv``). The core holds every matching-critical device and is drawn
+(``layout/``). The other blocks are placed by the integrator as schematics.
+
+Pins
+----
+
+The analog macro (``sampler``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Pin
+     - Direction
+     - Function and range
+   * - ifp, ifn
+     - input
+     - Differential IF, common mode two thirds of vdd, up to 100 mV peak differential
+       for the IM3 row, from 50 ohm each
+   * - ph0 to ph3
+     - input
+     - One-hot steering phases from ``phasegen``, full-swing CMOS, 5 ns each
+   * - rot_in0 to rot_in3
+     - input
+     - One-hot rotation state from ``phasegen``, full-swing CMOS
+   * - trim0 to trim3
+     - input
+     - Q-gain trim code, static CMOS levels, code 8 is nominal
+   * - ibias
+     - input
+     - 10 uA into the pin
+   * - oip, oqp, oin, oqn
+     - output
+     - Integrator outputs, common mode vdd/2, within vcmo +/- 0.36 V, for a 1 pF load
+       each
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+
+The phase generator (``phasegen``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 200 MHz clock, every output changes on its rising edge
+   * - rst_n
+     - input
+     - Synchronous reset, active low
+   * - rot_en
+     - input
+     - High lets the rotation advance at every window boundary, low holds it
+   * - ph[3:0]
+     - output
+     - One-hot phase ring, ph0 first, 0001 after reset
+   * - rot[3:0]
+     - output
+     - One-hot rotation state in the order I+, Q-, I-, Q+ places, 0001 after reset
+   * - sync
+     - output
+     - High for the first tap of each window, low after reset
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+   * - Supply vdd
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - Junction temperature
+     - -40 C
+     - 27 C
+     - 85 C
+   * - Clock
+     -
+     - 200 MHz
+     -
+   * - Bias current into ibias
+     -
+     - 10 uA
+     -
+   * - IF input, each tone
+     -
+     -
+     - 100 mV peak differential
+   * - Load on each output
+     -
+     - 1 pF
+     -
+
+Operation
+---------
+
+After the supply is up, hold ``rst_n`` low for at least two clock edges and release it.
+``phasegen`` then starts a window: ``ph`` steps through ph0 to ph3 eight times, and the
+32nd tap ends the window. The integrator outputs at the end of ph3 of the eighth cycle are
+the window's sample. ``sync`` rises one clock later, for the first tap of the next window,
+and the next stage must take its sample before the rotation switches make again, 0.3 ns
+after the boundary. The outputs settle within 4 us of the supply ramp (``startup``).
+
+The low IF is read as Z = I - jQ, with I = oip - oin and Q = oqp - oqn. A tone at
+50 MHz + 87.5 kHz appears at +87.5 kHz on Z, its image at 50 MHz - 87.5 kHz at
+-87.5 kHz. A tone at 56.25 MHz + 87.5 kHz aliases onto the wanted channel and is held
+down by the window's FIR.
+
+Hold ``rot_en`` low only when you need the capacitors held in place. With the rotation
+held the integrators have no pole and drift towards the rails within some tens of windows.
+
+Production trim
+---------------
+
+The trim code sets the Q window charge in steps of about 0.5 % (0.75 % at 50 MHz) from
+-4 % at code 0 to +3.5 % at code 15. Code 8 matches I by design. On a tester, with
+rotation running:
+
+1. Apply a 50 MHz tone, 100 mV peak differential, at input phase 0 degrees and read I and
+   Q at the window boundaries. Repeat at 90 degrees and with each tone inverted.
+2. Recover each window's charge through the known pole p = (CF + jCR)/(CF + CR) as
+   q = x[n+1] - M x[n], where x is the pair (I, Q) at a boundary and M the rotation
+   matrix of p.
+3. Half the difference of each inverted pair gives the I and Q window charges at 0 and
+   90 degrees, free of offsets. Their ratio gives the Q/I gain error and phase error, and
+   so the image rejection.
+4. Do this at code 8, at code 0 and at code 15. The two ends give the step per code.
+5. Pick the code that brings Q's gain to I's, and measure once more at that code.
+
+``python/putsinc/production.py`` is this procedure, and ``make production`` runs it on the
+transistors. The trim corrects gain only, and a Q phase error is left as it is. On the
+model it brings Q gain errors of -3 to +3 % to 55 to 60 dB. On the transistors at tt with a
+planted Q-phase change of +100 and -100 ps it brings the outputs' Q/I to within 0.4 % of
+one, but the image rejection at the outputs stays near 38 dB (37.76 to 38.58 dB and 35.28
+to 37.89 dB), because the sampled Q lags about 1.3 degrees behind the charge it holds. The
+same dies read across the feedback capacitors trim to 58.65 and 59.71 dB. The design notes
+(production trim) give every figure.
+
+Performance
+-----------
+
+The table below holds every row of the specification and every row of the project's own,
+with its limit and the figure at each corner. The netlist column says what the bench
+simulated. Image rejection rows are judged on three fixed mismatch seeds at each corner.
+Stretch rows are printed and gate nothing.
+
+.. include:: datasheet_figures.rst
+
+Plots
+-----
+
+.. figure:: fir_response.png
+
+   The window's FIR response around 50 MHz.
+
+.. figure:: iir_response.png
+
+   The IIR response on Z, with the image side at negative frequencies.
+
+.. figure:: image_rejection.png
+
+   Image rejection over corners and seeds, before and after trim.
+
+.. figure:: core_layout.png
+
+   The drawn core.
+
+Rerunning the figures
+---------------------
+
+``make layout`` draws and extracts the core, ``signoff run signoff/putsinc.toml`` and
+``signoff run signoff/core.toml`` run every bench at every corner, ``make plots`` draws the
+plots from those runs and ``make datasheet`` writes the table above. ``make bench
+BENCH=NAME CORNER=slow`` runs one bench at one corner.

@@ -12,12 +12,16 @@ February 2006), sections II and III. The key figure is image rejection after pro
 trim, which a 4-bit trim of the Q window charge sets.
 
 Only 1.2 V sg13_lv devices, rppd, rhigh and cap_cmim are used. The circuit works from 1.08
-to 1.32 V and from -40 to 85 C. The 200 MHz phases and the 10 uA bias current come from the
-testbench until the phase generator exists.
+to 1.32 V and from -40 to 85 C. A SystemVerilog phase generator makes the four phases and
+the rotation state from the bench's 200 MHz clock, and the 10 uA bias current comes from
+the bench. `doc/datasheet.rst` is the user guide, with pins, operating conditions, the
+trim procedure and every figure.
 
 ## Block diagram
 
 ```
+ clk, rst_n, rot_en ──► [phasegen] ──► ph[3:0], rot[3:0] to the pins below, sync to the next stage
+
  ifp,ifn        outp,outn                      sip sqp sin sqn          oip oqp oin oqn
  ───────► [gm] ───────────► [core: steering switches,  ───────► [opamp x4] ──────────► out
            ▲ vctl             trim slices, CF, CR,                  │
@@ -44,6 +48,23 @@ schematics.
 | rotdrv | spice/rotdrv.spice | rot_in0..rot_in3 rot0..rot3 rotb0..rotb3 vdd vss |
 | bias | spice/bias.spice | ibias ib_gm ib_op0..ib_op3 ib_cmfb vgnd vcmo vdd vss |
 | sampler | spice/sampler.spice | ifp ifn ph0..ph3 rot_in0..rot_in3 trim0..trim3 ibias oip oqp oin oqn vdd vss |
+
+The phase generator `phasegen` (`rtl/phasegen.sv`) runs on the 200 MHz clock. Every
+output is a register.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | 200 MHz clock, outputs change on its rising edge |
+| rst_n | input | 1 | synchronous reset, active low: ph = 0001, rot = 0001, sync = 0 |
+| rot_en | input | 1 | high advances the rotation at every window boundary, low holds it |
+| ph | output | 4 | one-hot phase ring, one step a clock, to ph0..ph3 |
+| rot | output | 4 | one-hot rotation state, I+, Q-, I-, Q+ places in turn, to rot_in0..rot_in3 |
+| sync | output | 1 | high during the first tap of each window |
+
+A 5-bit tap counter marks the 32nd tap of a window. At that clock the rotation advances
+when `rot_en` is high, and `sync` rises for the next tap. The benches run `phasegen` in
+Icarus through ngspice's d_cosim (`benches/phasegen.inc`), with 100 ps of clock-to-output
+delay and 50 ps edges, and every clocked bench uses it.
 
 Drive ifp and ifn at a common mode of two thirds of the supply, because the transconductor
 holds its input node there and its input resistors must carry no DC. The outputs are
@@ -157,10 +178,14 @@ The `imagetrim` bench measures the window charges of a 50 MHz tone at input phas
 pair of opposite phases, so that a charge that does not follow the tone (an opamp offset
 through the dump path) is not read as a gain error. It picks the code from the gain ratio
 and holds it at the corner's own supply and temperature. `irr_pretrim_db` is the reading at
-27 C and 1.2 V with code 8 on the same die. A production trim procedure must run with
-rotation on, because a tester has no `.ic` and held integrators drift into clipping, and
-recover the window charges from the settled I and Q through the known pole. That procedure
-is not built yet.
+27 C and 1.2 V with code 8 on the same die. A tester has no `.ic`, and held integrators drift into
+clipping, so the production trim runs with rotation on. `python/putsinc/production.py`
+reads I and Q at the window boundaries for a 50 MHz tone at input phases of 0 and 90
+degrees and their inverted tones, recovers each window's charge through the pole of the
+netlist's capacitors as q = x[n+1] - M x[n], measures at codes 8, 0 and 15, picks the code
+from the measured step and measures again at that code. Its tests run it on the model, and
+`make production` runs it once on the transistors at tt with a planted Q-phase change of
+each sign (design notes, production trim).
 
 ## Running measurement
 
@@ -203,15 +228,21 @@ Draw and extract the core, which every bench needs and CI does first:
     make layout
 
 Other targets: `make bench BENCH=im3 CORNER=slow` runs one bench at one corner, `make signoff`
-runs the whole sign-off, `make tables` rewrites the gm/ID tables, and `make plots` redraws
-the pictures in `doc/` from the drawn core and the last sign-off run. Two checks run outside
-CI and are recorded in the design notes: `make running CORNER=tt` runs the long running
-record (about 90 CPU minutes), and `make qphase` runs the trim test with a planted Q-phase
-change of each sign (six runs, about 50 minutes on four cores). `make crossings` runs the
-block benches and `alias` at six crossings of the specified ranges, one after another (about
-50 CPU minutes). Python 3 with numpy, pytest, gdstk and matplotlib (from PyPI, listed in
-`requirements.txt`), ngspice with the kit's OSDI models, KLayout, and the IHP SG13G2 kit
-under `PDK_ROOT` are needed.
+runs the whole sign-off, `make tables` rewrites the gm/ID tables, `make logic` runs the
+logic bench and the reset test in Icarus, `make model CORNER=tt` runs the model against the
+transistors (about 15 CPU minutes), and `make flow` takes `phasegen` through the OpenROAD
+flow (about 75 s on 2 cores). `make plots` redraws the pictures in `doc/` and
+`make datasheet RUN="..."` rewrites the datasheet's table of figures, both from the last
+whole sign-off runs. Three checks run outside CI and are recorded in the design notes:
+`make running CORNER=tt` runs the long running record (about 90 CPU minutes),
+`make production` runs the production trim on the transistors with a planted Q-phase change
+of each sign (about 75 CPU minutes a sign, three ngspice runs at once), and `make qphase`
+runs the held trim test with the same changes (six runs, about 50 minutes on four cores).
+`make crossings` runs the block benches and `alias` at six crossings of the specified
+ranges, one after another (about 50 CPU minutes). Python 3 with numpy, pytest, gdstk and
+matplotlib (from PyPI, listed in `requirements.txt`), ngspice with the kit's OSDI models
+and d_cosim, Icarus Verilog, KLayout, OpenROAD with the flow scripts under `FLOW_HOME`, and
+the IHP SG13G2 kit under `PDK_ROOT` are needed.
 
 ## Repository
 
@@ -219,8 +250,12 @@ under `PDK_ROOT` are needed.
 |---|---|
 | spice/ | one subcircuit a file, `sampler.spice`, and the writer of `core.spice` |
 | layout/ | the drawing of `core`: kit PCells, transistor cells, placement and routing, picture |
+| rtl/ | the phase generator |
+| model/ | the real-number model and its Icarus testbench |
+| tb/ | the logic bench, the reset test and the trim reader around the model |
+| flow/ | the OpenROAD flow of the phase generator |
 | benches/ | ngspice testbenches, their post scripts and the shared drive files |
-| python/putsinc/ | reference response, ring model, gm/ID tables, measurements, trim, noise estimate |
+| python/putsinc/ | reference response, ring model, gm/ID tables, measurements, trim, production trim, model bench, noise estimate, plots |
 | tests/ | tests of every measurement, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | signoff/ | the sign-off configurations of the sampler and the drawn core, the locked limits copy and the pending list |
-| doc/ | design review, design notes and plots |
+| doc/ | datasheet, design review, design notes and plots |
