@@ -793,6 +793,15 @@ each imagetrim step about 10. With Magic's netlist of 3704 transistors instead o
 tests is therefore about 50 minutes, past the 30 that it aims at, and is listed as
 ``ci_time`` in ``signoff/pending``.
 
+With the phase generator through d_cosim and the model bench, ``.ci/run`` of commit
+679a2da in a clean clone took 61 minutes on 8 cores. The tests took 3.3 minutes,
+``signoff/core.toml`` under a minute, the rows of ``signoff/putsinc.toml`` 3335 s and its
+three planted faults 61 s. Read from the process list during that run, the sampler runs
+used about 45 CPU minutes at tt and fast and about 53 at slow, and the slow one set the
+length. The model bench used 890 to 1212 s of CPU a corner in the development runs (real
+model, above), the logic bench under a minute, and the flow 60 s of wall time with two
+threads.
+
 Crossings
 ---------
 

@@ -86,3 +86,20 @@ def test_logic_rows_have_no_corner():
     values = {("logic_bench", "tt"): [("", 0.0)]}
     assert datasheet.cell_text(row, "tt", values, []) == "0"
     assert datasheet.cell_text(row, "fast", values, []) == "no corner applies"
+
+
+def test_condition_of_a_row_is_kept(tmp_path):
+    values_path = tmp_path / "values.csv"
+    values_path.write_text("row,where,value,unit,netlist\r\ndynamic_range,tt temp=85,72.2,dB,schematic\r\n"
+                           "dynamic_range,slow temp=85,72.8,dB,schematic\r\n")
+    values = datasheet.read_values([str(values_path)])
+    row = {"name": "dynamic_range", "figure": "noise.dr_db", "corners": ["tt", "slow"]}
+    assert datasheet.cell_text(row, "tt", values, []) == "72.20 at temp=85"
+    assert datasheet.cell_text(row, "fast", values, []) == "not judged"
+
+
+def test_unknown_condition_fails(tmp_path):
+    values_path = tmp_path / "values.csv"
+    values_path.write_text("row,where,value,unit,netlist\r\ndynamic_range,tt hot,72.2,dB,schematic\r\n")
+    with pytest.raises(ValueError):
+        datasheet.read_values([str(values_path)])

@@ -9,9 +9,10 @@ import tomllib
 CORNERS = ("tt", "slow", "fast")
 
 # benches whose circuit holds the drawn core
-WITH_CORE = {"sampler", "imagetrim", "alias", "phdrv", "rotswitch", "trimslice", "noise", "model", "coreslice"}
+WITH_CORE = {"sampler", "imagetrim", "alias", "phdrv", "rotswitch", "trimslice", "noise", "model"}
 NO_CORNER = {"logic", "flow"}
 LEVELS = {
+    "coreslice": "extracted core alone",
     "model": "model, parameters from block runs",
     "logic": "logic in Icarus",
     "flow": "routed logic, OpenROAD",
@@ -46,14 +47,15 @@ def read_values(paths):
             if not {"row", "where", "value"} <= set(reader.fieldnames or ()):
                 raise ValueError(f"{path} lacks the columns row, where and value")
             for line, record in enumerate(reader, start=2):
-                corner, _, sample = record["where"].partition(" sample ")
-                if corner not in CORNERS:
+                place, _, sample = record["where"].partition(" sample ")
+                corner, _, condition = place.partition(" ")
+                if corner not in CORNERS or (condition and "=" not in condition):
                     raise ValueError(f"{path} line {line}: unknown place {record['where']!r}")
                 try:
                     value = float(record["value"])
                 except ValueError:
                     raise ValueError(f"{path} line {line}: value {record['value']!r} does not parse") from None
-                values.setdefault((record["row"], corner), []).append((sample, value))
+                values.setdefault((record["row"], corner), []).append((sample, value, condition))
     return values
 
 
@@ -103,10 +105,12 @@ def cell_text(row, corner, values, missing):
     if not found:
         missing.append(f"{row['name']} at {corner}")
         return "no figure"
+    conditions = sorted({item[2] for item in found if len(item) > 2 and item[2]})
+    suffix = f" at {', '.join(conditions)}" if conditions else ""
     if len(found) == 1:
-        return number(found[0][1])
-    numbers = sorted(value for _, value in found)
-    return f"{number(numbers[0])} to {number(numbers[-1])} ({len(numbers)} seeds)"
+        return number(found[0][1]) + suffix
+    numbers = sorted(item[1] for item in found)
+    return f"{number(numbers[0])} to {number(numbers[-1])} ({len(numbers)} seeds){suffix}"
 
 
 def table(rows, values, run):

@@ -75,56 +75,53 @@ switches make again.
 
 ![Image rejection over corners and seeds](doc/image_rejection.png)
 
-The extracted columns come from the whole `signoff run signoff/putsinc.toml` of this commit,
-with `core` simulated from its extracted layout (capacitance only) and the other blocks from
-their schematics. Its table is `spec/values.csv` under `build/signoff/putsinc`, and
-`make plots` draws the picture above from it. The schematic columns come from the whole run
-of the earlier commit b03cb81, with the core's schematic and its estimated wire loads. No
-model exists yet.
+`doc/datasheet.rst` holds every row at every corner, for the extracted core, the schematic
+and the model, with the run that made each figure. The table below gives the worst figure
+of each row of the specification over tt, slow and fast (and over the three seeds where the
+row has samples). It comes from the whole `signoff run signoff/putsinc.toml` of commit
+679a2da in a clean clone (`.ci/run`), with `core` simulated from its extracted layout
+(capacitance only), the other blocks from their schematics and the phase generator in
+Icarus through d_cosim. `make plots` draws the picture above from that run.
 
-| Row | Figure | Schematic tt | slow | fast | Extracted tt | slow | fast | Limit |
-|---|---|---|---|---|---|---|---|---|
-| function_typical, function | sampler.gain_db (dB) | 14.00 | 12.62 | 15.58 | 13.99 | 12.59 | 15.59 | 13 to 15 at tt, 11 to 17 |
-| sideband | sampler.sideband_db (dB) | 41.4 | 43.4 | 41.9 | 40.8 | 41.9 | 41.6 | at least 30 |
-| startup | sampler.startup_ns (ns) | 2821 | 2396 | 2341 | 2501 | 2358 | 2226 | at most 5000 |
-| power | sampler.power_mw (mW), tt judged | 2.38 | 1.89 | 2.89 | 2.41 | | | at most 15 at tt |
-| pole_centre (own) | sampler.centre_khz (kHz) | 88.32 | 88.29 | 88.06 | 87.42 | 87.58 | 87.13 | 83.2 to 91.9 |
-| pole_bandwidth (own) | sampler.bandwidth_khz (kHz) | 160.62 | 160.55 | 160.71 | 158.70 | 159.07 | 158.46 | 152.6 to 168.6 |
-| output_swing (own) | sampler.swing_max_v (V) | 0.271 | 0.235 | 0.324 | 0.271 | 0.234 | 0.324 | at most 0.36 |
-| none, printed | sampler.image_running_db (dB), code 8 | 44.2 | 46.3 | 42.5 | 46.0 | 47.1 | 45.6 | none |
-| image_rejection | imagetrim.irr_db (dB), 3 seeds | 64.2 to 71.7 | 59.8 to 64.7 | 64.1 to 74.4 | 56.6 to 70.7 | 54.5 to 61.5 | 60.9 to 72.2 | at least 35, stretch 45 |
-| image_rejection_pretrim | imagetrim.irr_pretrim_db (dB), 3 seeds | 64.2 to 71.7 | 65.3 to 80.9 | 64.0 to 72.3 | 56.6 to 70.7 | 56.8 to 72.3 | 56.4 to 68.8 | printed |
-| alias_suppression | alias.suppression_db (dB) | 37.3 | 37.2 | 37.4 | 37.1 | 37.1 | 37.1 | at least 30 |
-| im3 | im3.im3_dbc (dBc), no core | -55.0 | -54.3 | -55.2 | -55.0 | -54.3 | -55.2 | at most -45 |
-| dynamic_range | noise.dr_db (dB), at 85 C | 72.1 | 72.8 | not judged | 72.2 | 72.8 | not judged | at least 66 |
-| integrator_phase_margin | integrator_loop.pm_deg, no core | 68.8 | 63.5 | 65.7 | 68.8 | 63.5 | 65.7 | at least 55 |
-| cmfb_phase_margin | cmfb_loop.pm_deg, no core | 72.4 | 72.3 | 71.5 | 72.4 | 72.3 | 71.5 | at least 55 |
-| gm_phase_margin | gm_loop.pm_deg, no core | 68.0 | 64.7 | 70.4 | 68.0 | 64.7 | 70.4 | at least 55 |
-| overlap_min, overlap_max (own) | phdrv.overlap_min_ps, max (ps) | 45.7 | 52.2 | 41.1 | 40.6, 42.2 | 39.6, 42.5 | 39.4, 40.6 | 20 to 80 |
-| gate_edge (own) | phdrv.edge_ps (ps) | 44.6 | 53.7 | 37.6 | 57.7 | 72.1 | 47.2 | at most 100 |
-| rotation_switch (own) | rotswitch.ron_cr_ns (ns) | 4.07 | 10.73 | 2.60 | 4.17 | 10.97 | 2.67 | at most 20 |
-| trim_low_end, trim_high_end (own) | trimslice.q_gain_code0_pct, code15 (%) | -4.15, +3.63 | -4.15, +3.63 | -4.15, +3.63 | -4.15, +3.63 | -4.15, +3.63 | -4.15, +3.63 | -4.5 to -3.5, +3 to +4 |
-| dump_path (own) | trimslice.dump_path_kohm (kohm) | 12.3 | 15.6 | 13.9 | 12.3 | 15.6 | 13.9 | at least 10 |
-| rppd_noise (own) | noise.rppd_noise_ratio | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 0.9 to 1.1 |
-
-The benches marked "no core" hold no part of the drawn core, so their two columns are the
-same circuit. The loop benches build each integrator's switches and capacitors in the deck,
-without the extracted wiring. By estimate, not by a run, the 680 fF that the extraction puts
-on each summing node lowers the feedback factor from about 0.994 to 0.976, which lowers the
-loop's crossover and does not cut its margin. `signoff run signoff/core.toml` holds the
-drawn core alone (Layout, below).
+| Row | Limit | Worst figure | Netlist |
+|---|---|---|---|
+| function_typical | 13 to 15 dB | 14.00 dB at tt | extracted core, other blocks schematic |
+| function | 11 to 17 dB | 12.59 to 15.60 dB | extracted core, other blocks schematic |
+| sideband | at least 30 dB | 40.79 dB | extracted core, other blocks schematic |
+| startup | at most 5000 ns | 2213 ns | extracted core, other blocks schematic |
+| power | at most 15 mW | 2.41 mW at tt | extracted core, other blocks schematic |
+| image_rejection | at least 35 dB | 53.44 dB | extracted core, other blocks schematic |
+| image_rejection_stretch | at least 45 dB, stretch | 53.44 dB | extracted core, other blocks schematic |
+| image_rejection_pretrim | printed | 56.65 to 73.64 dB | extracted core, other blocks schematic |
+| alias_suppression | at least 30 dB | 36.80 dB | extracted core, other blocks schematic |
+| im3 | at most -45 dBc | -54.27 dBc | schematic, no part of the core |
+| dynamic_range | at least 66 dB | 72.16 dB at 85 C | extracted core, other blocks schematic |
+| integrator_phase_margin | at least 55 deg | 63.49 deg | schematic, no part of the core |
+| cmfb_phase_margin | at least 55 deg | 71.45 deg | schematic, no part of the core |
+| gm_phase_margin | at least 55 deg | 64.74 deg | schematic, no part of the core |
+| model_gain | at most 0.5 dB | 0.137 dB | model, parameters from block runs |
+| model_sndr | at least 60 dB, stretch | 75.11 dB | model, parameters from block runs |
+| logic_bench | at most 0 | 0 | logic in Icarus |
+| logic_reset | at most 0 | 0 | logic in Icarus |
+| logic_slack_slow | at least 0 ns | 0.182 ns | routed logic, OpenROAD |
+| logic_slack_fast | at least 0 ns | 0.114 ns | routed logic, OpenROAD |
+| logic_route | at most 0 | 0 | routed logic, OpenROAD |
 
 The `image_rejection` rows are the held measurement that the specification defines, from
 the window charges across the feedback capacitors. The sampled outputs see less, because
 at a window boundary the Q opamps still owe about 13 % of the last window's charge and the
 I opamps about 8 %. The running image rejection at the outputs (`image_running_db`, without
-mismatch at code 8) is therefore 42.5 to 46.3 dB on the schematic and 45.6 to 47.1 dB on the extracted core,
-and a code chosen from the held charges
-does not follow it. The trim test with a planted Q-phase error (`make qphase`, design notes)
-is a listed miss in `signoff/pending` for this reason.
+mismatch at code 8) is 45.5 to 47.3 dB on the extracted core. The production trim, which reads
+the outputs, brings Q's gain to I's but cannot remove the phase that the lag adds, and stays
+near 38 dB with a planted Q-phase change of each sign. That case is listed as
+`running_image` in `signoff/pending` (design notes, production trim).
 
-The model and logic rows have no bench yet. `model_gain` and the logic rows stand in
-`signoff/pending`, and the stretch row `model_sndr` is printed as not measured.
+The benches `im3`, `integrator_loop`, `cmfb_loop` and `gm_loop` hold no part of the drawn
+core. The loop benches build each integrator's switches and capacitors in the deck,
+without the extracted wiring. By estimate, not by a run, the 680 fF that the extraction puts
+on each summing node lowers the feedback factor from about 0.994 to 0.976, which lowers the
+loop's crossover and does not cut its margin. `signoff run signoff/core.toml` holds the
+drawn core alone (Layout, below).
 
 ## Layout
 
@@ -231,9 +228,9 @@ Other targets: `make bench BENCH=im3 CORNER=slow` runs one bench at one corner, 
 runs the whole sign-off, `make tables` rewrites the gm/ID tables, `make logic` runs the
 logic bench and the reset test in Icarus, `make model CORNER=tt` runs the model against the
 transistors (about 15 CPU minutes), and `make flow` takes `phasegen` through the OpenROAD
-flow (about 75 s on 2 cores). `make plots` redraws the pictures in `doc/` and
-`make datasheet RUN="..."` rewrites the datasheet's table of figures, both from the last
-whole sign-off runs. Three checks run outside CI and are recorded in the design notes:
+flow (60 s of wall time with 2 threads in the CI run). `make plots` redraws the pictures in
+`doc/` and `make datasheet RUN="..."` rewrites the datasheet's table of figures, both from
+the last whole sign-off runs. Three checks run outside CI and are recorded in the design notes:
 `make running CORNER=tt` runs the long running record (about 90 CPU minutes),
 `make production` runs the production trim on the transistors with a planted Q-phase change
 of each sign (about 75 CPU minutes a sign, three ngspice runs at once), and `make qphase`
