@@ -18,9 +18,12 @@ BALANCED = np.array([0.03, 0.03j])
 def state_sequence(params, matrix, charges, lag, offset, running_charges=None):
     """Boundary states across CF and the summing nodes' lag, window by window
 
-    running_charges, where given, replaces the charges while rotation runs.
+    running_charges, where given, replaces the charges while rotation runs. offset is one
+    [c_I, c_Q] for every window, or one row per rotation state, which window k takes as
+    state k mod 4 while rotation runs and state 0 while it is held.
     """
     running_charges = charges if running_charges is None else running_charges
+    offsets = np.atleast_2d(offset)
     hold = samplerbench.hold_boundary(params)
     count = hold + int(params["held_windows"])
     states = [np.zeros(2)]
@@ -35,7 +38,8 @@ def state_sequence(params, matrix, charges, lag, offset, running_charges=None):
         charge = np.real(used * np.exp(1j * phase)) if tone else np.zeros(2)
         lag_now = np.real(np.asarray(lag) * np.exp(1j * phase)) if tone else np.zeros(2)
         rotation = matrix if k <= hold else np.eye(2)
-        states.append(rotation @ states[-1] + charge + offset)
+        state = k % len(offsets) if k < hold else 0
+        states.append(rotation @ states[-1] + charge + offsets[state])
         lags.append(lag_now)
     return np.array(states), np.array(lags)
 

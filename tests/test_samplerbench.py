@@ -136,3 +136,37 @@ def test_missing_and_garbled_records_fail(tmp_path):
         records.read_columns(os.path.join(CASES, "garbled.dat"), ("a", "b"))
     with pytest.raises(KeyError):
         records.read_params(os.path.join(CASES, "deck_without_params.sp"), samplerbench.PARAMS)
+
+
+# offsets of the four rotation states, in volts a window on [I, Q]: the size and pattern that a
+# free response of the drawn core showed at tt (+153 uV on Q, -61 on I, -107 on Q, +54 on I)
+STATE_OFFSETS = np.array([[0.0, 153e-6], [-61e-6, 0.0], [0.0, -107e-6], [54e-6, 0.0]])
+
+
+def mirror_misses_db(target_db):
+    """Error of sideband_db and map_sideband_db against the truth, for a map mirror of target_db"""
+    mirror = 0.186 * 10 ** (-target_db / 20)
+    matrix = iirmap.matrix_from_parts(Sampler().pole, mirror * np.exp(0.4j))
+    truth, _ = true_sideband_db(matrix, BALANCED)
+    figures = samplerbench.analyse(*synthetic_record(matrix, offset=STATE_OFFSETS))
+    print(f"target {target_db} dB: truth {truth:.2f} dB, read {figures['sideband_db']:.2f} dB, "
+          f"map alone {figures['map_sideband_db']:.2f} dB, residual {figures['map_residual_uv']:.2f} uV")
+    return abs(figures["sideband_db"] - truth), abs(figures["map_sideband_db"] - truth), figures
+
+
+@pytest.mark.parametrize("target_db", [45, 60])
+def test_mirror_with_rotation_state_offsets(target_db):
+    sideband_miss, map_miss, figures = mirror_misses_db(target_db)
+    assert sideband_miss < 0.5
+    assert map_miss < 0.5
+    for state, (offset_i, offset_q) in enumerate(STATE_OFFSETS):
+        assert figures[f"offset_i_state{state}_uv"] == pytest.approx(offset_i * 1e6, abs=0.5)
+        assert figures[f"offset_q_state{state}_uv"] == pytest.approx(offset_q * 1e6, abs=0.5)
+
+
+@pytest.mark.parametrize("target_db", [45, 60])
+def test_one_offset_for_all_states_misreads_the_mirror(target_db, monkeypatch):
+    # the fit of the first cut, one offset for every window, reads the state pattern as a mirror
+    monkeypatch.setattr(samplerbench, "rotation_states", lambda first, count: np.zeros(count, dtype=int))
+    sideband_miss, map_miss, _ = mirror_misses_db(target_db)
+    assert max(sideband_miss, map_miss) > 0.5

@@ -9,16 +9,19 @@ import numpy as np
 from putsinc.reference import pole_centre_and_bandwidth
 
 MIN_PAIRS = 10
+MIN_PAIRS_PER_STATE = 2
 MIN_TONE_WINDOWS = 3
 
 
 @dataclass
 class WindowMap:
-    """M and c of x[k+1] = M x[k] + Re(G exp(j phi[k])) + c, with the fit's RMS residual
+    """M and c of x[k+1] = M x[k] + Re(G exp(j phi[k])) + c[s[k]], with the fit's RMS residual
 
     x = [I, Q] holds the voltages across the feedback capacitors at the boundaries, G the
-    window charges of a tone whose phase is phi[k] at the start of window k, and c the
-    charge that follows no tone. On Z = I - jQ the map is z' = alpha z + beta conj(z).
+    window charges of a tone whose phase is phi[k] at the start of window k, and c[s] the
+    charge that follows no tone in rotation state s (one row of offset per state; a single
+    row where the fit took one offset for all windows). On Z = I - jQ the map is
+    z' = alpha z + beta conj(z).
     """
 
     matrix: np.ndarray
@@ -40,9 +43,26 @@ class WindowMap:
     def centre_and_bandwidth(self, window_seconds):
         return pole_centre_and_bandwidth(self.pole, window_seconds)
 
+    def offsets(self):
+        """c as one row [c_I, c_Q] per rotation state"""
+        return np.atleast_2d(self.offset)
+
     def steady_offset(self):
-        """DC state that c holds while rotation runs"""
-        return np.linalg.solve(np.eye(2) - self.matrix, self.offset)
+        """DC states that c holds while rotation runs, one row per rotation state
+
+        With states s = 0 .. n-1 in turn, the state at the start of a window in state s
+        repeats every n windows: x_s = (I - M^n)^-1 sum over m of M^(n-1-m) c[s+m].
+        """
+        offsets = self.offsets()
+        count = offsets.shape[0]
+        power = np.linalg.matrix_power(self.matrix, count)
+        states = []
+        for first in range(count):
+            total = np.zeros(2)
+            for index in range(count):
+                total = self.matrix @ total + offsets[(first + index) % count]
+            states.append(np.linalg.solve(np.eye(2) - power, total))
+        return np.array(states)
 
 
 def matrix_from_parts(pole, mirror=0j):
@@ -53,8 +73,12 @@ def matrix_from_parts(pole, mirror=0j):
     ])
 
 
-def fit_map(before, after):
-    """Fit after = M before + c by least squares, for before and after of shape (n, 2)"""
+def fit_map(before, after, states=None):
+    """Fit after = M before + c[s] by least squares, for before and after of shape (n, 2)
+
+    states gives the rotation state s = 0 .. S-1 of each pair, so that each state gets an
+    offset of its own; without it one offset serves every pair.
+    """
     before = np.asarray(before, dtype=float)
     after = np.asarray(after, dtype=float)
     if before.shape != after.shape or before.ndim != 2 or before.shape[1] != 2:
@@ -63,15 +87,25 @@ def fit_map(before, after):
         raise ValueError(f"need at least {MIN_PAIRS} pairs of states, got {before.shape[0]}")
     if not (np.all(np.isfinite(before)) and np.all(np.isfinite(after))):
         raise ValueError("a state is not finite")
+    if states is None:
+        states = np.zeros(before.shape[0], dtype=int)
+    states = np.asarray(states)
+    if states.shape != (before.shape[0],) or not np.issubdtype(states.dtype, np.integer) or np.any(states < 0):
+        raise ValueError(f"need one rotation state, a whole number from 0, for each of the {before.shape[0]} pairs")
+    count = int(states.max()) + 1
+    if np.any(np.bincount(states, minlength=count) < MIN_PAIRS_PER_STATE):
+        raise ValueError(f"every rotation state needs {MIN_PAIRS_PER_STATE} or more pairs, "
+                         f"got {np.bincount(states, minlength=count).tolist()}")
 
-    # solve both rows of [M | c] at once
-    design = np.column_stack([before, np.ones(before.shape[0])])
-    if np.linalg.matrix_rank(design) < 3:
+    # solve both rows of [M | c_0 .. c_S-1] at once
+    design = np.column_stack([before, np.eye(count)[states]])
+    if np.linalg.matrix_rank(design) < 2 + count:
         raise ValueError("the free response does not excite both I and Q")
     solution, *_ = np.linalg.lstsq(design, after, rcond=None)
     residual = after - design @ solution
     rms = float(np.sqrt(np.mean(residual ** 2)))
-    return WindowMap(matrix=solution[:2].T.copy(), offset=solution[2].copy(), rms_residual=rms)
+    offset = solution[2:].copy()
+    return WindowMap(matrix=solution[:2].T.copy(), offset=offset[0] if count == 1 else offset, rms_residual=rms)
 
 
 def fit_tone(values, phases_rad):

@@ -14,6 +14,7 @@ PARAMS = ("start", "window", "free_from", "cycles", "held_windows", "amplitude",
 HELD_PHASES_DEG = (0, 90, 180, 270)
 WINDOWS_PER_PHASE = 2
 SAMPLE_DELAYS_NS = (0.5, 1.0, 2.0)
+ROTATION_STATES = 4
 STARTUP_TOLERANCE = 0.02
 AMPLITUDE_TOLERANCE = 0.2
 
@@ -39,21 +40,34 @@ def output_states(columns, times):
     return np.column_stack([values["oip"] - values["oin"], values["oqp"] - values["oqn"]])
 
 
+def rotation_states(first, count):
+    """Rotation state of windows first to first + count - 1
+
+    The phase generator starts the rotation in state 0 at start and advances it at every
+    boundary, so window k runs in state k mod 4. Each state makes and breaks its own
+    switches, and so leaves its own offset.
+    """
+    return (first + np.arange(count)) % ROTATION_STATES
+
+
 def free_map(columns, params, delay=0.0, pairs=None):
-    """M from the free response, skipping the window in which the tone stops
+    """M and one offset per rotation state from the free response, skipping the window in
+    which the tone stops
 
     With a delay, the map runs from the state at each boundary to the outputs delay later.
     pairs, a slice, picks some of the successive pairs of boundaries.
     """
-    times = boundary_times(params, int(params["free_from"]) + 1, hold_boundary(params))
+    first = int(params["free_from"]) + 1
+    times = boundary_times(params, first, hold_boundary(params))
     before = heldbench.across_states(columns, times[:-1])
     if delay == 0:
         after = heldbench.across_states(columns, times[1:])
     else:
         after = output_states(columns, times[:-1] + delay)
+    states = rotation_states(first, len(times) - 1)
     if pairs is not None:
-        before, after = before[pairs], after[pairs]
-    return iirmap.fit_map(before, after)
+        before, after, states = before[pairs], after[pairs], states[pairs]
+    return iirmap.fit_map(before, after, states)
 
 
 def held_charges(columns, params):
@@ -117,6 +131,9 @@ def analyse(columns, params):
     spread = early.centre_and_bandwidth(params["window"])[0] - late.centre_and_bandwidth(params["window"])[0]
     figures["centre_spread_khz"] = abs(spread) / 1e3
     figures["map_residual_uv"] = window_map.rms_residual * 1e6
+    for state, (offset_i, offset_q) in enumerate(window_map.offsets()):
+        figures[f"offset_i_state{state}_uv"] = offset_i * 1e6
+        figures[f"offset_q_state{state}_uv"] = offset_q * 1e6
     figures["held_residual_uv"] = held_residual * 1e6
 
     # gain sampled after the boundary
@@ -128,10 +145,10 @@ def analyse(columns, params):
         wanted, _ = iirmap.z_parts(delayed.matrix @ state)
         figures["gain_db_" + f"{delay:g}ns".replace(".", "p")] = 20 * math.log10(abs(wanted) / amplitude)
 
-    # steady swing: tone, one window's charge and the DC state, plus the mean's error
-    offset = window_map.steady_offset()
+    # steady swing: tone, one window's charge and the largest DC state, plus the mean's error
+    offset = np.max(np.abs(window_map.steady_offset()), axis=0)
     common = abs(mean[running][-1] - columns["vcmo"][running][-1])
-    steady = max(np.abs(response.state) + np.abs(charges) + np.abs(offset)) / 2 + common
+    steady = max(np.abs(response.state) + np.abs(charges) + offset) / 2 + common
     figures["swing_steady_v"] = float(steady)
     figures["swing_seen_v"] = float(seen)
     figures["swing_max_v"] = float(max(seen, steady))
