@@ -1,13 +1,27 @@
 # putsinc
 
 CONFIG = signoff/putsinc.toml
-PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: cosim flow logic model test sampler signoff tables bench qphase production running crossings gds layout plots datasheet clean
+# Python environment from requirements.txt, made by the first target that needs it. Its
+# bin comes first on PATH, so that the benches' post scripts find numpy as well.
+SYSTEM_PYTHON ?= $(firstword $(wildcard /usr/bin/python3) python3)
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: venv core cosim flow logic model test sampler signoff tables bench qphase production running crossings gds layout plots datasheet clean
+
+venv: $(VENV)/done
+
+$(VENV)/done: requirements.txt
+	rm -rf $(VENV)
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # tests of the reference, the model and every measurement
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 # phase generator compiled for d_cosim in the benches
@@ -18,40 +32,41 @@ build/cosim/phasegen.vvp: rtl/phasegen.sv benches/phasegen_cosim.sv
 	iverilog -g2012 -s phasegen_cosim -o $@ $^
 
 # phase generator through the OpenROAD flow, about 1.5 minutes on 2 cores
-flow:
+flow: venv
 	$(PYTHON) flow/run.py
 
 # logic bench and reset test in Icarus
-logic:
+logic: venv
 	$(PYTHON) tb/run.py
 
 # real-number model against the transistors at one corner: make model CORNER=slow
-model: cosim
+model: cosim core
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
-# whole sampler at the typical corner
-sampler: cosim
+# whole sampler at the typical corner, with the environment, the phase generator and the
+# drawn core made first where they are missing
+sampler: cosim core
 	signoff sim $(CONFIG) sampler --corner tt
 
 # one bench at one corner: make bench BENCH=im3 CORNER=slow
 BENCH ?= sampler
 CORNER ?= tt
-bench: cosim
+bench: cosim core
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # whole sign-off run
-signoff:
+signoff: cosim core
 	signoff run $(CONFIG)
 
 # gm/ID tables, committed as generated files
-tables:
+tables: venv
 	$(PYTHON) -m putsinc.gmid
 
 # drawn core: kit PCells through KLayout, placement and routing in gdstk, then
 # Magic's extraction with each transistor's fingers merged back into one device
 KLAYOUT_PATH ?= $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
-gds:
+gds: venv
 	mkdir -p build/layout
 	klayout -zz -r layout/pcells.py -rd out=build/layout/pcells.gds
 	$(PYTHON) layout/core.py build/layout/pcells.gds build/layout
@@ -60,14 +75,21 @@ layout: gds
 	signoff extract layout/magic.toml core
 	$(PYTHON) -m putsinc.fingers build/extracted/core.spice build/layout/core.spice
 
+# the extracted core that every bench simulates, drawn when it is missing or older than its sources
+core: build/layout/core.spice
+
+build/layout/core.spice: layout/pcells.py layout/cells.py layout/core.py layout/magic.toml spice/core.spice \
+		python/putsinc/fingers.py
+	$(MAKE) layout
+
 # datasheet pictures of the drawn core and of the last signoff run
-plots:
+plots: venv
 	klayout -zz -r layout/plot.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png
 	$(PYTHON) -m putsinc.plots build/signoff/putsinc/spec/values.csv doc build/layout/core.spice
 
 # datasheet table of figures from the last whole signoff runs
 RUN ?= the last whole signoff run
-datasheet:
+datasheet: venv
 	$(PYTHON) -m putsinc.datasheet --config $(CONFIG) --config signoff/core.toml \
 		--values build/signoff/putsinc/spec/values.csv --values build/signoff/core/spec/values.csv \
 		--run "$(RUN)" --out doc/datasheet_figures.rst
@@ -76,12 +98,12 @@ clean:
 	rm -rf build
 
 # trim test with a planted Q-phase lengthening of each sign, about two CPU hours
-qphase:
+qphase: cosim core
 	$(PYTHON) benches/qphase.py
 
 # production trim on the transistors with a planted Q-phase change of each sign, about
 # 70 CPU minutes and 35 minutes a sign, with at most three ngspice runs at once
-production:
+production: cosim core
 	signoff sim benches/production.toml production --corner tt --samples 0 --at=q_stretch=1e-10 \
 		--out build/production/plus
 	signoff sim benches/production.toml production --corner tt --samples 0 --at=q_stretch=-1e-10 \
@@ -89,13 +111,13 @@ production:
 	$(PYTHON) benches/production.py --summary build/production/plus build/production/minus
 
 # 100 windows of the running sampler from a settled start, about an hour of CPU
-running:
+running: cosim core
 	signoff sim benches/running.toml running --corner $(CORNER) --out build/running_$(CORNER)
 
 # block benches and alias at the crossings of the operating ranges, outside CI
 CROSSINGS = ss_cold ff_hot_low ss_bcs_low ss_bcs_high ff_wcs_low ff_wcs_high
 CROSSING_BENCHES = im3 gm_loop phdrv trimslice integrator_loop cmfb_loop rotswitch noise alias
-crossings:
+crossings: cosim core
 	status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		signoff sim benches/crossings.toml $$bench --corner $$corner -j 1 \
 			--out build/crossings/$${bench}_$$corner || status=1; \
