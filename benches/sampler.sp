@@ -19,7 +19,10 @@
 
 .include $ROOT/benches/segments.inc
 .include $ROOT/benches/drive.inc
-.options method=gear
+* The phase generator's XSPICE devices lower trtol to 1 unless xtrtol sets it.
+* 7, the value of the analog benches, cut the CPU of the clocked decks by 35 to 43 %
+* and moved their figures at tt by less than the design notes allow (CPU time).
+.options method=gear xtrtol=7
 .csparam tstop={stop}
 .csparam power_from={t_free - 12*window}
 .csparam power_to={t_free}

@@ -98,6 +98,8 @@ Rifn ifn_src ifn 50
 {bench_file("held.inc")}
 {bench_file("settled.inc")}
 {bench_file("drive.inc")}
+* trtol stays at the 1 that the phase generator's XSPICE devices set: at 7 the held
+* Q/I moved by 4e-4, 0.5 dB of image rejection near 57 dB (design notes, CPU time)
 .options method=gear
 .end
 """

@@ -253,7 +253,10 @@ Vrot_en rot_en 0 PWL(0 0 {run_at - WINDOW / 2:.6g} 0 {run_at - WINDOW / 2 + EDGE
 
 {bench_file("settled.inc")}
 {bench_file("drive.inc")}
-.options method=gear
+* The phase generator's XSPICE devices lower trtol to 1 unless xtrtol sets it.
+* 7, the value of the analog benches, cut the CPU of the clocked decks by 35 to 43 %
+* and moved their figures at tt by less than the design notes allow (CPU time).
+.options method=gear xtrtol=7
 .control
 save {saved}
 tran 0.25n {stop:.6g}
