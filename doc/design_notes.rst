@@ -301,6 +301,70 @@ by 0.14 % of gain and 0.42 degree of phase, which is the rotation's own effect o
 charges, and it moves the image rejection by less than 0.1 dB. A constant G fits the 100
 running windows to 65 uV rms against 38.5 mV a window.
 
+One offset per rotation state
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the drawn core each rotation state makes and breaks its own switches, and so leaves an
+offset of its own in the free response. Fitted with one offset for every window, as the
+bench first did, that pattern reads as a mirror term of M. The map now takes one offset
+per state, x[k+1] = M x[k] + c[k mod 4], where window k runs in rotation state k mod 4
+because the phase generator starts the rotation in state 0 at ``start`` and advances it at
+every boundary. The 11 pairs of the free response give 11 equations a channel for six
+unknowns (M's row and four offsets). The bench prints the offsets as
+``offset_i_stateN_uv`` and ``offset_q_stateN_uv``, and the largest of the four steady DC
+states that they hold enters the steady swing.
+
+``tests/test_samplerbench.py`` builds synthetic records with the offset pattern that a free
+response of the drawn core showed at tt (+153 uV a window on Q in state 0, -61 on I,
+-107 on Q and +54 on I) and a map mirror of 45 or 60 dB. The per-state fit reads
+``sideband_db`` and ``map_sideband_db`` within 0.01 dB of the long recursion's truth and
+each offset within 0.5 uV. A fit with one offset reads 45.8 dB for 45 dB and 46.7 dB for
+60 dB, and the test that it misses by more than 0.5 dB is kept beside the test of the
+per-state fit.
+
+The ``sampler`` record of commit 43a0037 at tt (extracted core, ``signoff sim
+signoff/putsinc.toml sampler --corner tt``), read by its post script with each fit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - One offset
+     - One offset per state
+   * - ``map_residual_uv``
+     - 43.2
+     - 9.4
+   * - ``map_sideband_db``
+     - 50.8
+     - 56.1
+   * - ``sideband_db``
+     - 40.8
+     - 41.7
+   * - ``image_running_db``
+     - 46.2
+     - 44.3
+   * - ``gain_db``
+     - 14.001
+     - 13.975
+   * - ``centre_khz``, ``bandwidth_khz``
+     - 87.418, 158.66
+     - 87.439, 159.15
+
+The per-state fit leaves 9.4 uV of residual, against 3.7 uV for the held windows. Its
+offsets at tt were 40, 46, 92 and 41 uV on I and 68, 177, 48 and 42 uV on Q for states 0
+to 3: a common part of about 40 uV, and one state on each channel well above it. The
+one-offset fit had read 1.9 dB too much running image rejection and 5.3 dB too little
+mirror in M alone. The figures of every corner, on the netlists of this commit, are in the
+datasheet.
+
+The ``model`` bench keeps one offset, taken from its held windows. Its free response holds
+10 pairs from one window after the rotation starts, too few for four free offsets: on the
+``model`` run of this commit at tt (xtrtol 7, below) such a fit read a pole magnitude of
+0.894 and a passband gain of 11.20 dB, against 0.925 and 14.13 dB with the held offset
+and 13.97 dB from the ``sampler`` bench. Whether the state offsets cause the 0.16 dB
+between the two benches' gains has not been shown by a run; ``model_gain`` compares the
+model with the ``model`` bench's own transistor gain.
+
 Trim test with a planted Q-phase lengthening
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

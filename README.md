@@ -212,22 +212,27 @@ figure against the specification's limits. Only a last line of `SIGNOFF PASS` me
 off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`,
 which CI prints.
 
-Run the whole sampler at the typical corner and print its figures:
+Run the whole sampler at the typical corner and print its figures (about 6 CPU minutes):
 
     make sampler
 
-Run the tests of the reference response, the models and every measurement:
+Run the tests of the reference response, the models and every measurement (about 3.5
+minutes):
 
     make test
 
-Draw and extract the core, which every bench needs and CI does first:
-
-    make layout
+Both work as the first command in a fresh clone. The first target that needs Python makes
+the environment `build/venv` from `requirements.txt` with the machine's own `/usr/bin/python3`
+(`make SYSTEM_PYTHON=...` names another), and puts its `bin` first on the PATH of every
+command that make runs. `make sampler` and the other bench targets also compile the phase
+generator for d_cosim and draw and extract the core when it is missing or older than its
+sources. `make layout` draws and extracts the core again on request. On Debian the
+environment needs the package python3-venv.
 
 Other targets: `make bench BENCH=im3 CORNER=slow` runs one bench at one corner, `make signoff`
 runs the whole sign-off, `make tables` rewrites the gm/ID tables, `make logic` runs the
 logic bench and the reset test in Icarus, `make model CORNER=tt` runs the model against the
-transistors (about 15 CPU minutes), and `make flow` takes `phasegen` through the OpenROAD
+transistors (about 3 CPU minutes at tt), and `make flow` takes `phasegen` through the OpenROAD
 flow (60 s of wall time with 2 threads in the CI run). `make plots` redraws the pictures in
 `doc/` and `make datasheet RUN="..."` rewrites the datasheet's table of figures, both from
 the last whole sign-off runs. Three checks run outside CI and are recorded in the design notes:
