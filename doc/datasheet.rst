@@ -197,6 +197,9 @@ the earlier commit b03cb81, with the core's schematic and its estimated wire loa
 the phases from bench sources in place of the phase generator. Rows that the later work
 added (model, logic, flow) have no schematic figures. Power was judged at tt only, and
 the other corners' figures are printed for reference.
+The ``sideband_db`` and ``image_running_db`` figures of this table were read with one
+offset for the free response, before the map took one offset per rotation state (design
+notes, one offset per rotation state), and were not read again.
 
 .. list-table::
    :header-rows: 1

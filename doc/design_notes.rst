@@ -365,6 +365,11 @@ and 13.97 dB from the ``sampler`` bench. Whether the state offsets cause the 0.1
 between the two benches' gains has not been shown by a run; ``model_gain`` compares the
 model with the ``model`` bench's own transistor gain.
 
+Figures of ``sideband_db``, ``map_sideband_db`` and ``image_running_db`` from earlier runs,
+elsewhere in these notes and in the datasheet's table of schematic figures, were read with
+one offset and are kept as they were run. The datasheet's table of figures and the README's results
+come from the per-state fit.
+
 Trim test with a planted Q-phase lengthening
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -778,94 +783,240 @@ minutes, and codes 8, 0 and 15 run as three processes at once.
 CPU time
 --------
 
-One microsecond of the whole sampler costs about 170 s of CPU at tt with the default
-tolerance on a quiet machine, and about 230 s when eight runs share the 8 cores. The table
-gives the CPU of one run of each bench. The sampler row comes from the whole ``signoff run``
-of this commit, with about nine runs sharing 8 cores. The other rows come from
-``signoff sim`` runs of the first cut's netlists, on one core with other runs beside it, and
-the whole-sampler benches at slow and fast were wall-clock bound there, so only tt is given
-for them.
+Every clocked bench (``sampler``, ``imagetrim``, ``alias``, the transistor deck of ``model``)
+carries the phase generator's XSPICE devices, and ngspice then lowers the truncation-error
+tolerance trtol from 7 to 1 (its log says "Reducing trtol to 1 for xspice 'A' devices")
+unless ``xtrtol`` sets another value. The first 1.3 us of the ``sampler`` deck at tt (one
+ngspice process each, four at once) took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - CPU (s)
+     - Accepted, rejected time points
+   * - trtol 1 (as the benches ran), Sparse 1.3 solver
+     - 104
+     - 25,392, 6,029
+   * - ``xtrtol=7``
+     - 68
+     - 17,422, 2,264
+   * - trtol 1, KLU solver
+     - 98
+     - 25,392, 6,029
+   * - ``xtrtol=7``, KLU solver
+     - 68
+     - 17,422, 2,264
+
+The models' evaluation takes 61 of the 70 s (ngspice's ``rusage``: matrix load) and the
+factorisation under 5 s, so the solver does not matter and the number of time points
+does. A cap on the step does not either (kit notes).
+
+Convergence runs at tt
+~~~~~~~~~~~~~~~~~~~~~~
+
+Each setting was run at tt on the extracted core with ``signoff sim signoff/putsinc.toml
+BENCH --corner tt`` before it went in, with other runs beside it on the 8 cores. Before is
+commit 43a0037 (trtol 1); after is ``xtrtol=7``. Both sampler records are read with one
+offset per rotation state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - Before
+     - After
+     - Allowed change
+   * - ``sampler`` ``gain_db``
+     - 13.975
+     - 13.972
+     - 0.02 dB
+   * - ``sampler`` ``centre_khz``
+     - 87.439
+     - 87.443
+     - 0.1 kHz
+   * - ``sampler`` ``image_running_db``
+     - 44.29
+     - 44.16
+     - 0.3 dB
+   * - ``sampler`` ``sideband_db``, ``map_sideband_db``
+     - 41.70, 56.12
+     - 41.72, 56.23
+     -
+   * - ``sampler`` ``startup_ns``, ``power_mw``, ``swing_max_v``
+     - 2180.5, 2.4078, 0.2708
+     - 2180.5, 2.4088, 0.2707
+     -
+   * - ``sampler`` CPU (s)
+     - 607
+     - 347
+     -
+   * - ``alias`` ``suppression_db``
+     - 36.80
+     - 36.82
+     - 0.3 dB
+   * - ``alias`` CPU (s)
+     - 81
+     - 48
+     -
+   * - ``model`` transistor gain (dB), ``gain_error_db``
+     - 14.138, 0.057
+     - 14.131, 0.064
+     - 0.02 dB on the gain
+   * - ``model`` transistor deck, whole bench CPU (s)
+     - 196, 254
+     - 127, 183
+     -
+
+The held ``imagetrim`` bench reads Q/I to a few parts in 10^4, where its image rejection
+lies at 55 to 75 dB and 0.3 dB is a change of 3 % of the imbalance. Its tester step
+(27 C, 1.2 V, code 8) on the mismatch seeds at tt, as Q/I and image rejection in dB, with
+runs at reltol 1e-4 for reference. The CPU of a step depends on how many runs shared the
+8 cores (from 4 to 11), so it is given as a range:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - Seed 1
+     - Seed 2
+     - Seed 3
+     - CPU a step (s)
+   * - reltol 1e-4, trtol 1
+     - 1.001499, 56.58
+     -
+     -
+     - 196
+   * - reltol 1e-4, ``xtrtol=7``
+     - 1.001465, 56.62
+     -
+     - 1.000749, 66.53
+     - 123
+   * - reltol 1e-3, trtol 1 (as built)
+     - 1.001430, 56.70
+     - 1.002222, 59.09
+     - 1.000770, 66.36
+     - 122
+   * - reltol 1e-3, ``xtrtol=2``
+     - 1.001324, 56.81
+     - 1.002053, 59.78
+     - 1.000588, 67.81
+     - 60 to 89
+   * - reltol 1e-3, ``xtrtol=3``
+     - 1.001356, 56.83
+     - 1.002154, 59.37
+     - 1.000775, 66.38
+     - 56 to 83
+   * - reltol 1e-3, ``xtrtol=7``
+     - 1.001032, 57.15
+     - 1.002109, 59.55
+     - 1.000706, 66.98
+     - 79
+   * - reltol 5e-4, ``xtrtol=7``
+     - 1.001288, 56.84
+     -
+     - 1.000738, 66.67
+     - 87 to 90
+   * - reltol 3e-4, ``xtrtol=7``
+     - 1.001044, 57.14
+     -
+     - 1.000684, 67.02
+     - 91 to 99
+   * - reltol 3e-4, ``xtrtol=3``
+     - 1.001448, 56.65
+     -
+     - 1.000755, 66.45
+     - 111 to 120
+
+The bench as built lies within 7e-5 in Q/I and 0.17 dB of the runs at reltol 1e-4.
+Only ``xtrtol=3`` stayed within 0.3 dB of it on all three seeds (0.13, 0.27 and 0.02 dB),
+while ``xtrtol=2`` moved 0.69 and 1.45 dB on seeds 2 and 3: the figure does not converge
+steadily with trtol at reltol 1e-3, so a pass at tt would say little of slow and fast, and
+``imagetrim`` keeps trtol 1. Two shorter records were tried on the three seeds at tt with
+trtol 1 and were not taken:
+
+* Three input phases (0, 120 and 240 degrees, fitted for the tone and an offset) and one
+  settling window in place of four phases and two: Q/I 0.99945, 1.00041 and 0.99910
+  against 1.00143, 1.00222 and 1.00077 as built. Four phases with one settling window read
+  0.99977 and 0.99918 on seeds 1 and 3, so the circuit has not settled one window after the
+  ``.ic`` start.
+* Three input phases with two settling windows: seed 1 1.00152 and -0.120 degree (57.75
+  dB), seed 3 1.00094 and +0.062 degree (62.89 dB), against -0.146 and +0.033 degree as
+  built, 3.5 dB off on seed 3.
+
+The ``sampler`` bench's held windows were also tried at three input phases in place of
+four (``xtrtol=7``, tt): ``gain_db`` 13.970 against 13.972 and ``image_running_db`` 44.12
+against 44.16, but the held fit then has no residual left to check it (``held_residual_uv``
+3.45 uV with four phases), and the run took 355 s against 347 s, so four phases stay. The
+ramp record still runs 32 windows, so that it can see a start-up of up to 5 us, and the
+free response keeps its 11 pairs for the six unknowns a channel of the per-state map.
+
+The ``model`` bench's block runs were left as they were, each already as short as its
+parameter allows: the two-tone ``im3`` run reads 1 us after 0.2 us of settling, the
+shortest record that parts tones 1 MHz apart; the integrator loop and ``.noise`` are
+small-signal runs of a few seconds; and the transistor deck holds three held phases of two
+windows, one window for the rotation to start and the ten pairs of the free response.
+These lengths are argued here, not shown by shorter runs.
+
+The first commands on a fresh clone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make test`` and ``make sampler`` were each run as the first command in a fresh clone of
+commit 892eb0e, with a bare environment: ``env -i`` with only PATH, HOME set to a folder
+that does not exist, PDK_ROOT and FLOW_HOME, and PYTHON_EXE as well for ``make sampler``.
+``make test`` made ``build/venv`` from ``requirements.txt`` and passed 310 tests, with
+the two listed misses. ``make sampler`` made the environment, compiled the phase generator,
+drew and extracted the core and printed the ``sampler`` rows at tt, all met.
+
+CPU of the whole run
+~~~~~~~~~~~~~~~~~~~~
+
+CPU of every bench, read from the process list every 2 s during two ``.ci/run`` in clean
+clones pinned to two cores (``taskset -c 0,1 bash .ci/run``) on this 8-core machine:
+commit 43a0037 before, with up to six other simulations on the other cores, and commit
+382b027 after, with none. A corner's figure
+is the sum of its ngspice, Icarus and post processes; ``imagetrim`` holds three seeds, with
+two steps each at slow and fast and one at tt. Runs of a few seconds are read to within
+the 2 s of the poll.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - tt (s)
-     - slow (s)
-     - fast (s)
-   * - sampler (52 windows: ramp, free response, held windows)
-     - 1927
-     - 1941
-     - 1810
-   * - running (``make running``, 124 windows from a settled start), this commit
-     - about 4300
-     -
-     -
-   * - imagetrim, one seed, about 280 s a step (one step at tt, two at slow and fast)
-     - 280
-     -
-     -
-   * - alias
-     - 188
-     -
-     -
-   * - im3
-     - 37
-     - 39
-     - 36
-   * - noise
-     - 2
-     - 2
-     -
-   * - integrator_loop
-     - 25
-     - 27
-     - 20
-   * - cmfb_loop
-     - 16
-     - 17
-     - 14
-   * - gm_loop
-     - 2.4
-     - 2.5
-     - 2.4
-   * - phdrv
-     - 52
-     - 51
-     - 46
-   * - rotswitch
-     - 29
-     - 36
-     - 23
-   * - trimslice
-     - 16
-     - 15
-     - 17
+     - Before: tt, slow, fast (s)
+     - After: tt, slow, fast (s)
+   * - ``sampler``
+     - 481, 500, 446
+     - 254, 271, 243
+   * - ``imagetrim``
+     - 268, 494, 443
+     - 217, 537, 455
+   * - ``model``
+     - 155, 171, 149
+     - 109, 115, 121
+   * - ``alias``
+     - 43, 45, 43
+     - 33, 33, 30
+   * - the block benches, ``coreslice``, ``logic`` and ``flow``, all corners
+     - 163
+     - 170
+   * - planted faults
+     - 48
+     - 45
+   * - all benches
+     - 3450
+     - 2633
 
-The whole ``signoff run`` is about 9 imagetrim runs (two steps at slow and fast, one at tt
-where the code stays 8), 3 sampler runs, 3 alias runs and the block benches, with the
-planted fault adding three ``rotswitch`` runs. The three sampler runs set its length. The
-run of the schematic core (commit b03cb81) took 35.5 minutes for its rows on 8 cores, with
-one ``make running`` beside it.
+``imagetrim``, which did not change, reads 10 % lower and higher from one run to the other,
+which is the spread of such a reading. The whole ``.ci/run`` took 2068 s (34.5 minutes)
+before and 1573 s (26.2 minutes) after, of which ``signoff run signoff/putsinc.toml`` took
+1756 and 1351 s for its rows and 34 and 35 s for the planted faults, and ``make test``
+about 3.5 minutes. On all 8 cores a clean clone of 382b027 took 586 s (9.8 minutes) and used
+2889 s of CPU (user plus system, read by ``time``).
 
-On the extracted core the benches cost more. The whole ``signoff run`` of this commit took
-2330 s for its rows and 49 s for the planted fault on 8 cores, with two free-response
-decks beside it for part of the time, and ``signoff/core.toml`` took about a minute more.
-Each sampler run used about 40 CPU minutes (read from the process list during the run), and
-each imagetrim step about 10. With Magic's netlist of 3704 transistors instead of the merged
-240, ``rotswitch`` alone ran past its 5 minutes (Drawn core). CI with ``make layout`` and the
-tests is therefore about 50 minutes, past the 30 that it aims at, and is listed as
-``ci_time`` in ``signoff/pending``.
-
-With the phase generator through d_cosim and the model bench, ``.ci/run`` of commit
-679a2da in a clean clone took 61 minutes on 8 cores. The tests took 3.3 minutes,
-``signoff/core.toml`` under a minute, the rows of ``signoff/putsinc.toml`` 3335 s and its
-three planted faults 61 s. Read from the process list during that run, the sampler runs
-used about 45 CPU minutes at tt and fast and about 53 at slow, and the slow one set the
-length. The model bench used 890 to 1212 s of CPU a corner in the development runs (real
-model, above), the logic bench under a minute, and the flow 60 s of wall time with two
-threads.
-
+The review of the drawn core had timed the same clean clone of 43a0037 pinned to two cores
+at 110 minutes on its machine, three times as long as here. By estimate, not by a run, the
+after-run would take about 80 minutes on such a machine, within the 100 that CI keeps to.
 Crossings
 ---------
 

@@ -7,7 +7,8 @@ budgets. A second reading of the plan added four cases on the trim and the noise
 (rows 11 to 14). The first cut was then run with its own netlists and read as a design,
 which added rows 15 to 17. The layout of the core, as drawn, was reviewed by a reader who
 saw only the specification and the layout's description with its extracted capacitances,
-which added rows 18 to 21. Each row below gives the failing case, its severity, the fix
+which added rows 18 to 21. The drawn and extracted core was then run from a clean clone
+and read as a design, which added rows 22 to 24. Each row below gives the failing case, its severity, the fix
 that the design carries, and the test or run in this project that covers it.
 
 .. list-table::
@@ -192,3 +193,36 @@ that the design carries, and the test or run in this project that covers it.
        ps at most.
      - Not simulated: the extraction is capacitance only. The ``imagetrim`` rows on the
        extracted core include the lines' capacitance.
+   * - 22. The ``sampler`` bench's one-window map is biased on the drawn core. Each
+       rotation state leaves its own offset in the free response (+153, -61, -107 and
+       +54 uV a window on Q, I, Q and I at tt), which a fit with one offset reads as a
+       mirror of M: the map's residual was 43, 32 and 55 uV at tt, slow and fast against
+       3.6 uV for the held windows, and ``image_running_db`` read up to 2.6 dB high.
+     - serious
+     - The free response is fitted with one offset per rotation state, and the bench
+       prints the four offsets of each channel.
+     - ``tests/test_samplerbench.py``: a four-state offset pattern of that size with map
+       mirrors of 45 and 60 dB is read within 0.5 dB, and a fit with one offset misses
+       by more. The ``sampler`` record of commit 43a0037 at tt, read with each fit
+       (design notes, one offset per rotation state): residual 43.2 and 9.4 uV,
+       ``map_sideband_db`` 50.8 and 56.1 dB, ``image_running_db`` 46.2 and 44.3 dB.
+   * - 23. CI may not land on a machine with two cores: a clean clone used 200 CPU
+       minutes on 8 busy cores, and the same clone pinned to two cores took 110 minutes
+       on the machine of the review, against the 120 minutes within which CI must finish.
+     - serious
+     - The clocked decks of ``sampler``, ``alias`` and ``model`` run with ``xtrtol=7``,
+       the truncation tolerance of the analog benches, in place of the 1 that the
+       phase generator's XSPICE devices set. ``imagetrim`` keeps trtol 1, because its
+       held figures moved by up to 0.6 dB at tt with ``xtrtol=7`` and 1.5 dB with 2.
+     - Convergence runs at tt before and after, and the CPU of every bench in two clean
+       clones pinned to two cores, before and after (design notes, CPU time).
+   * - 24. The outputs at the sample carry the summing nodes' state, which follows the
+       signal differently on I and Q, so the running image rejection at the outputs
+       (about 44 dB) is well below the held figure (53 dB and more after trim), and a
+       production trim that reads the outputs stalls near 38 dB. In the review's own run
+       a behavioural opamp of 500 MHz in place of ``opamp`` raised ``image_running_db``
+       to 53.7 dB at tt.
+     - serious
+     - None in the design yet.
+     - The printed row ``image_running`` shows the outputs' figure at every corner beside
+       the held rows. Listed as ``running_image`` in signoff/pending.

@@ -6,7 +6,7 @@ import os
 import numpy as np
 import pytest
 
-from putsinc import iirmap, records, samplerbench
+from putsinc import iirmap, imbalance, records, samplerbench
 from putsinc.reference import Sampler
 from synthetic_records import BALANCED, PARAMS, synthetic_record
 
@@ -54,6 +54,8 @@ def test_mirror_from_charge_imbalance(target_db):
     print(f"target {target_db} dB: truth {truth:.2f} dB, read {figures['sideband_db']:.2f} dB")
     assert figures["sideband_db"] == pytest.approx(truth, abs=0.1)
     assert abs(truth - target_db - 7.6) < 3
+    # the held figure is the charges' own imbalance, which the map and the lag do not touch
+    assert figures["image_held_db"] == pytest.approx(imbalance.image_rejection_db(ratio, 0.0), abs=1e-6)
 
 
 @pytest.mark.parametrize("target_db", [30, 45, 60])

@@ -1,13 +1,14 @@
 """Figures of the whole-sampler bench"""
 
 import argparse
+import cmath
 import math
 import os
 import sys
 
 import numpy as np
 
-from putsinc import heldbench, iirmap, lowif, records
+from putsinc import heldbench, iirmap, imbalance, lowif, records
 
 OUTPUTS = ("oip", "oqp", "oin", "oqn", "vcmo", "sip", "sqp", "sin", "sqn", "ifp", "ifn")
 PARAMS = ("start", "window", "free_from", "cycles", "held_windows", "amplitude", "tone_hz")
@@ -118,6 +119,9 @@ def analyse(columns, params):
     figures["gain_db"] = 20 * math.log10(abs(response.wanted) / amplitude)
     figures["sideband_db"] = response.sideband_db()
     figures["image_running_db"] = iirmap.image_rejection_db(window_map.matrix, charges, step, lag)
+    # the held figure of the same record: the window charges' own imbalance, as imagetrim reads it
+    ratio = charges[1] / charges[0]
+    figures["image_held_db"] = imbalance.image_rejection_db(abs(ratio), cmath.phase(ratio / 1j))
     balanced = np.array([charges[0], 1j * charges[0]])
     figures["map_sideband_db"] = iirmap.tone_response(window_map.matrix, balanced, step).sideband_db()
     centre, bandwidth = window_map.centre_and_bandwidth(params["window"])

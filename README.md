@@ -79,27 +79,28 @@ switches make again.
 and the model, with the run that made each figure. The table below gives the worst figure
 of each row of the specification over tt, slow and fast (and over the three seeds where the
 row has samples). It comes from the whole `signoff run signoff/putsinc.toml` of commit
-679a2da in a clean clone (`.ci/run`), with `core` simulated from its extracted layout
+382b027 in a clean clone pinned to two cores (`taskset -c 0,1 bash .ci/run`), with `core` simulated from its extracted layout
 (capacitance only), the other blocks from their schematics and the phase generator in
 Icarus through d_cosim. `make plots` draws the picture above from that run.
 
 | Row | Limit | Worst figure | Netlist |
 |---|---|---|---|
-| function_typical | 13 to 15 dB | 14.00 dB at tt | extracted core, other blocks schematic |
-| function | 11 to 17 dB | 12.59 to 15.60 dB | extracted core, other blocks schematic |
-| sideband | at least 30 dB | 40.79 dB | extracted core, other blocks schematic |
+| function_typical | 13 to 15 dB | 13.97 dB at tt | extracted core, other blocks schematic |
+| function | 11 to 17 dB | 12.56 to 15.57 dB | extracted core, other blocks schematic |
+| sideband | at least 30 dB | 41.72 dB | extracted core, other blocks schematic |
 | startup | at most 5000 ns | 2213 ns | extracted core, other blocks schematic |
 | power | at most 15 mW | 2.41 mW at tt | extracted core, other blocks schematic |
 | image_rejection | at least 35 dB | 53.44 dB | extracted core, other blocks schematic |
 | image_rejection_stretch | at least 45 dB, stretch | 53.44 dB | extracted core, other blocks schematic |
 | image_rejection_pretrim | printed | 56.65 to 73.64 dB | extracted core, other blocks schematic |
+| image_running (own) | printed | 44.08 to 44.62 dB, code 8, no mismatch | extracted core, other blocks schematic |
 | alias_suppression | at least 30 dB | 36.80 dB | extracted core, other blocks schematic |
 | im3 | at most -45 dBc | -54.27 dBc | schematic, no part of the core |
 | dynamic_range | at least 66 dB | 72.16 dB at 85 C | extracted core, other blocks schematic |
 | integrator_phase_margin | at least 55 deg | 63.49 deg | schematic, no part of the core |
 | cmfb_phase_margin | at least 55 deg | 71.45 deg | schematic, no part of the core |
 | gm_phase_margin | at least 55 deg | 64.74 deg | schematic, no part of the core |
-| model_gain | at most 0.5 dB | 0.137 dB | model, parameters from block runs |
+| model_gain | at most 0.5 dB | 0.140 dB | model, parameters from block runs |
 | model_sndr | at least 60 dB, stretch | 75.11 dB | model, parameters from block runs |
 | logic_bench | at most 0 | 0 | logic in Icarus |
 | logic_reset | at most 0 | 0 | logic in Icarus |
@@ -110,11 +111,15 @@ Icarus through d_cosim. `make plots` draws the picture above from that run.
 The `image_rejection` rows are the held measurement that the specification defines, from
 the window charges across the feedback capacitors. The sampled outputs see less, because
 at a window boundary the Q opamps still owe about 13 % of the last window's charge and the
-I opamps about 8 %. The running image rejection at the outputs (`image_running_db`, without
-mismatch at code 8) is 45.5 to 47.3 dB on the extracted core. The production trim, which reads
-the outputs, brings Q's gain to I's but cannot remove the phase that the lag adds, and stays
-near 38 dB with a planted Q-phase change of each sign. That case is listed as
-`running_image` in `signoff/pending` (design notes, production trim).
+I opamps about 8 %. The running image rejection at the outputs (row `image_running`, printed:
+`image_running_db` of the `sampler` bench, without mismatch at code 8) is 44.08 to 44.62 dB
+on the extracted core. The same records' held window charges alone give 63.7, 61.5 and
+65.7 dB at tt, slow and fast (`image_held_db` of the `sampler` bench; its post script,
+which prints it from this commit on, was run again on the records of that run). The
+production trim, which reads the outputs, brings Q's gain to I's but cannot remove the
+phase that the lag adds, and stays near 38 dB with a planted Q-phase change of each sign.
+That case is listed as `running_image` in `signoff/pending` (design notes, production
+trim).
 
 The benches `im3`, `integrator_loop`, `cmfb_loop` and `gm_loop` hold no part of the drawn
 core. The loop benches build each integrator's switches and capacitors in the deck,
@@ -189,7 +194,9 @@ each sign (design notes, production trim).
 The `sampler` bench runs one record of 52 windows. From the supply ramp to window 32 the
 wanted tone (50.0875 MHz, 100 mV peak) runs with rotation, which gives start-up, power and
 the swing seen. From window 32 to 44 the tone is off and rotation runs, and the free
-response gives the one-window map M of I and Q by least squares. From window 44 rotation is
+response gives the one-window map M of I and Q by least squares, with one offset for each
+of the four rotation states, because each state makes and breaks its own switches. The
+bench prints the offsets (`offset_i_state0_uv` and so on). From window 44 rotation is
 held and the tone returns at input phases of 0, 90, 180 and 270 degrees, and the second
 window at each phase gives the window charges G across the feedback capacitors and the lag
 S that the summing nodes still hold at the boundary. The steady outputs at a boundary then
@@ -212,7 +219,11 @@ figure against the specification's limits. Only a last line of `SIGNOFF PASS` me
 off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`,
 which CI prints.
 
-Run the whole sampler at the typical corner and print its figures (about 6 CPU minutes):
+CI (`.ci/run`) installs what it needs, runs `make test`, draws the core and runs the whole
+sign-off. On a clean clone of commit 382b027 it took 26.2 minutes pinned to two cores
+(`taskset -c 0,1 bash .ci/run`) and 9.8 minutes on 8 cores (design notes, CPU time).
+
+Run the whole sampler at the typical corner and print its figures (4 to 6 CPU minutes):
 
     make sampler
 
@@ -232,7 +243,7 @@ environment needs the package python3-venv.
 Other targets: `make bench BENCH=im3 CORNER=slow` runs one bench at one corner, `make signoff`
 runs the whole sign-off, `make tables` rewrites the gm/ID tables, `make logic` runs the
 logic bench and the reset test in Icarus, `make model CORNER=tt` runs the model against the
-transistors (about 3 CPU minutes at tt), and `make flow` takes `phasegen` through the OpenROAD
+transistors (about 2 CPU minutes at tt), and `make flow` takes `phasegen` through the OpenROAD
 flow (60 s of wall time with 2 threads in the CI run). `make plots` redraws the pictures in
 `doc/` and `make datasheet RUN="..."` rewrites the datasheet's table of figures, both from
 the last whole sign-off runs. Three checks run outside CI and are recorded in the design notes:
