@@ -5,6 +5,6 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
 
-from putsinc import switches  # noqa: E402
+from putsinc import edges, switches  # noqa: E402
 
-switches.run("rotswitch", switches.rotswitch_figures)
+edges.run("rotswitch", switches.rotswitch_figures)

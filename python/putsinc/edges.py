@@ -1,6 +1,7 @@
 """Threshold crossings and steering gate timing"""
 
 import os
+import sys
 
 from putsinc import records
 
@@ -138,8 +139,21 @@ def print_figures(figures):
         print(f"{name} = {value:.6g}")
 
 
+def run(name, function, argv=None):
+    """Print a testbench's figures, or exit non-zero"""
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit(f"{name}: no run folder (SIGNOFF_DIR unset)")
+    print(f"{name}: reading {folder}", file=sys.stderr)
+    try:
+        figures = function(folder)
+    except MeasureError as error:
+        sys.exit(f"{name}: {error}")
+    print_figures(figures)
+
+
 def main(argv=None):
-    from putsinc.switches import run
     run("phdrv", phdrv_figures, argv)
 
 

@@ -2,9 +2,8 @@
 
 import math
 import os
-import sys
 
-from putsinc.edges import MeasureError, crossings, print_figures, read_levels, read_wrdata
+from putsinc.edges import MeasureError, crossings, read_levels, read_wrdata
 
 CODES = range(16)
 SWING_V = 0.36
@@ -124,16 +123,3 @@ def trimslice_figures(folder):
     figures["dump_path_kohm"] = min(levels["rdump_i_ohm"], levels["rdump_q_ohm"]) / 1e3
     return figures
 
-
-def run(name, function, argv=None):
-    """Print a testbench's figures, or exit non-zero"""
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit(f"{name}: no run folder (SIGNOFF_DIR unset)")
-    print(f"{name}: reading {folder}", file=sys.stderr)
-    try:
-        figures = function(folder)
-    except MeasureError as error:
-        sys.exit(f"{name}: {error}")
-    print_figures(figures)
