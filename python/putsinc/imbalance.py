@@ -48,13 +48,17 @@ def channel_gains(windows):
     return gain_i, gain_q
 
 
-def imbalance(windows):
-    """Gain ratio Q over I and phase error from quadrature, in radians"""
-    gain_i, gain_q = channel_gains(windows)
+def gain_imbalance(gain_i, gain_q):
+    """Gain ratio Q over I and phase error from quadrature, in radians, of complex gains"""
     ratio = gain_q / gain_i
     # Q leads I by 90 degrees for a tone above fclk/4, so Z = I - jQ keeps it
     error = cmath.phase(ratio / 1j)
     return abs(ratio), error
+
+
+def imbalance(windows):
+    """Gain ratio Q over I and phase error from quadrature, in radians"""
+    return gain_imbalance(*channel_gains(windows))
 
 
 def image_rejection_from_windows(windows):

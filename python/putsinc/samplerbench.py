@@ -1,7 +1,6 @@
 """Figures of the whole-sampler bench"""
 
 import argparse
-import cmath
 import math
 import os
 import sys
@@ -120,8 +119,7 @@ def analyse(columns, params):
     figures["sideband_db"] = response.sideband_db()
     figures["image_running_db"] = iirmap.image_rejection_db(window_map.matrix, charges, step, lag)
     # the held figure of the same record: the window charges' own imbalance, as imagetrim reads it
-    ratio = charges[1] / charges[0]
-    figures["image_held_db"] = imbalance.image_rejection_db(abs(ratio), cmath.phase(ratio / 1j))
+    figures["image_held_db"] = imbalance.image_rejection_db(*imbalance.gain_imbalance(charges[0], charges[1]))
     balanced = np.array([charges[0], 1j * charges[0]])
     figures["map_sideband_db"] = iirmap.tone_response(window_map.matrix, balanced, step).sideband_db()
     centre, bandwidth = window_map.centre_and_bandwidth(params["window"])
