@@ -1,6 +1,8 @@
 # putsinc
 
 CONFIG = signoff/putsinc.toml
+comma := ,
+space := $(subst ,, )
 export PYTHONPATH := $(CURDIR)/python
 
 # Python environment from requirements.txt, made by the first target that needs it. Its
@@ -82,16 +84,18 @@ build/layout/core.spice: layout/pcells.py layout/cells.py layout/core.py layout/
 		python/putsinc/fingers.py
 	$(MAKE) layout
 
-# datasheet pictures of the drawn core and of the last signoff run
+# datasheet pictures of the drawn core and of the last signoff run; VALUES may list
+# more values.csv files, such as a bench run again with signoff sim
+VALUES ?= build/signoff/putsinc/spec/values.csv
 plots: venv
 	klayout -zz -r layout/plot.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png
-	$(PYTHON) -m putsinc.plots build/signoff/putsinc/spec/values.csv doc build/layout/core.spice
+	$(PYTHON) -m putsinc.plots $(subst $(space),$(comma),$(strip $(VALUES))) doc build/layout/core.spice
 
 # datasheet table of figures from the last whole signoff runs
 RUN ?= the last whole signoff run
 datasheet: venv
 	$(PYTHON) -m putsinc.datasheet --config $(CONFIG) --config signoff/core.toml \
-		--values build/signoff/putsinc/spec/values.csv --values build/signoff/core/spec/values.csv \
+		$(foreach file,$(VALUES),--values $(file)) --values build/signoff/core/spec/values.csv \
 		--run "$(RUN)" --out doc/datasheet_figures.rst
 
 clean:

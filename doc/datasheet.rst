@@ -141,9 +141,12 @@ After the supply is up, hold ``rst_n`` low for at least two clock edges and rele
 ``phasegen`` then starts a window: ``ph`` steps through ph0 to ph3 eight times, and the
 32nd tap ends the window. The integrator outputs at the end of ph3 of the eighth cycle are
 the window's sample. ``sync`` rises one clock later, for the first tap of the next window,
-and the next stage must take its sample before the rotation switches make again, 0.3 ns
-after the boundary. The outputs settle within 2.3 us of the supply ramp at every corner
-(``startup``).
+and the next stage must take its sample within 0.5 ns of the boundary. The rotation
+switches make 0.3 ns after it, and the next window's first charge goes into I, so the
+running image rejection at the outputs falls from 58.1 dB at the boundary to 52.6 dB at
+0.5 ns and 46.9 dB at 1 ns (tt, ``sampler`` figures ``image_running_db_0p5ns`` and
+``image_running_db_1ns``), against the 50 dB of ``pins_image``. The outputs settle
+within 2.1 us of the supply ramp at every corner (``startup``).
 
 The low IF is read as Z = I - jQ, with I = oip - oin and Q = oqp - oqn. A tone at
 50 MHz + 87.5 kHz appears at +87.5 kHz on Z, its image at 50 MHz - 87.5 kHz at
@@ -173,12 +176,12 @@ rotation running:
 
 ``python/putsinc/production.py`` is this procedure, and ``make production`` runs it on the
 transistors. The trim corrects gain only, and a Q phase error is left as it is. On the
-model it brings Q gain errors of -3 to +3 % to 55 to 60 dB. On the transistors at tt with a
-planted Q-phase change of +100 and -100 ps it brings the outputs' Q/I to within 0.4 % of
-one, but the image rejection at the outputs stays near 38 dB (37.76 to 38.58 dB and 35.28
-to 37.89 dB), because the sampled Q lags about 1.3 degrees behind the charge it holds. The
-same dies read across the feedback capacitors trim to 58.65 and 59.71 dB. The design notes
-(production trim) give every figure.
+model it brings Q gain errors of -3 to +3 % to 55 to 60 dB. On the transistors it was run
+with the first opamp, whose outputs lagged the charge by about 1.3 degrees at the sample,
+and there it stayed near 38 dB at the outputs with a planted Q-phase change of +100 and
+-100 ps. It has not been run on the faster opamp, whose running image rejection at the
+outputs is 58 to 60 dB at code 8 (``pins_image``). The design notes (production trim)
+give every figure.
 
 Performance
 -----------
@@ -192,8 +195,8 @@ writes this table from the whole sign-off runs named in its first line.
 
 .. include:: datasheet_figures.rst
 
-The schematic figures below come from the whole ``signoff run signoff/putsinc.toml`` of
-the earlier commit b03cb81, with the core's schematic and its estimated wire loads and with
+The schematic figures below are those of the first opamp. They come from the whole
+``signoff run signoff/putsinc.toml`` of the earlier commit b03cb81, with the core's schematic and its estimated wire loads and with
 the phases from bench sources in place of the phase generator. Rows that the later work
 added (model, logic, flow) have no schematic figures. Power was judged at tt only, and
 the other corners' figures are printed for reference.
@@ -344,9 +347,9 @@ notes, one offset per rotation state), and were not read again.
      - 1.00
      - 0.9 to 1.1
 
-The model's passband gain follows the transistors within 0.15 dB at every corner, and its
-SNDR for a 100 mV peak tone at the low-IF centre is about 75 dB, against the stretch of
-60 dB.
+The model's passband gain follows the transistors within 0.20 dB at tt and fast (the
+slow run did not finish beside the other runs), and its SNDR for a 100 mV peak tone at the
+low-IF centre is about 74 dB, against the stretch of 60 dB.
 
 Plots
 -----
@@ -367,7 +370,10 @@ core, and the points from the transistors.
 
 .. figure:: image_rejection.png
 
-   Image rejection over corners and seeds, before and after trim (``imagetrim``).
+   Image rejection over corners and seeds, before and after trim (``imagetrim``), with
+   the first opamp (run of commit 382b027). It was not drawn again for the faster opamp,
+   because its whole run has ``imagetrim`` figures at tt only. ``make plots`` draws the
+   outputs' running figure (``pins_image``) beside the held ones.
 
 .. figure:: core_layout.png
 

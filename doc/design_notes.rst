@@ -78,7 +78,10 @@ Opamp, CMFB and bias
 ~~~~~~~~~~~~~~~~~~~~
 
 The opamp is a PMOS-input folded cascode with a PMOS common-source second stage and
-Miller compensation (1.0 pF with a 2.9 kohm rppd nulling resistor). The CMFB amplifier is
+Miller compensation (0.8 pF with a 1.4 kohm rppd nulling resistor). Its second stage
+carries 0.64 mA, and the integrator loop crosses over near 200 MHz as loaded by the drawn
+core (integrator speed, below). The entries below describe the first opamp, with 1.0 pF,
+2.9 kohm and 0.16 mA, whose loop crossed over at 73 MHz. The CMFB amplifier is
 a current-mirror OTA. Its NMOS pair feeds two PMOS diodes, one copied straight to ``vctl``
 and the other through an NMOS mirror, so ``vctl`` does not depend on the pair's common
 source. It is loaded by a 325 kohm rppd and 4.5 pF in series, so that the loop is
@@ -590,8 +593,9 @@ follows its state through one pole of the opamp's settling time, scaled by the f
 A/(1 + A), and at a boundary the rotating capacitors share charge with the feedback
 capacitors as CF and CR set, with kT/C noise from a seeded generator. The ``model`` bench
 (``benches/model.py``) takes every parameter from block runs at the corner it runs at:
-gm and a3 from the two-tone ``im3`` deck, the opamp's gain at 1 kHz and its settling time
-from the ``integrator_loop`` deck, the noise densities and the dump resistance from the
+gm and a3 from the two-tone ``im3`` deck, the opamp's gain at 10 kHz (on the idle Q
+loops) and its settling time (from the slowest of the four loops' crossovers) from the
+``integrator_loop`` deck, the noise densities and the dump resistance from the
 ``.noise`` deck, CF and CR from the core netlist's unit counts and one unit's capacitance
 at the corner, and the Q gain and skew from the transistor run's window charges. The
 transistor run holds the rotation for six windows at input phases of 0, 120 and 240
@@ -647,7 +651,12 @@ core) gave:
      - 1212
 
 The tt and fast runs were made before the rotating capacitors got their ``.ic`` (phase
-generator and co-simulation, above), and the slow run after it.
+generator and co-simulation, above), and the slow run after it. All three were made with
+the first opamp and the lumped loop bench.
+
+With the faster opamp the ``model`` bench takes the loop gain at 10 kHz on the idle Q
+loops and the settling time from the slowest crossover of the four loops of the drawn
+core (``integrator_loop``); its figures at each corner are in the datasheet table.
 
 Planted faults
 --------------
@@ -779,6 +788,246 @@ near 38 dB by the phase. The running-image entry in signoff/pending keeps these 
 made before the rotating capacitors got their ``.ic``, and its start state differed by
 less than 0.6 mV, against 30 mV of tone charge a window. Each sign cost 62 to 75 CPU
 minutes, and codes 8, 0 and 15 run as three processes at once.
+
+All of the above is the first opamp. With the faster opamp (integrator speed, below) the
+summing nodes' lag at the sample falls from 12.8 to about 2 % on Q, and the running image
+rejection at the outputs at code 8 rises from 44.2 to 58.1 dB at tt. ``make production``
+was not run again on it. By estimate (62 to 75 CPU minutes a sign on the machine of the
+runs above, which ran the whole sampler about three times as fast as this one) a sign now
+costs about four CPU hours. Both signs were started beside the sign-off runs and stopped
+unfinished, so the case stays in signoff/pending (``running_image``) with the figures above.
+
+Integrator speed
+----------------
+
+The outputs that a next stage samples are the state across the feedback capacitors plus
+what the summing nodes still owe at the boundary. With the first opamp the loop crossed
+over at 73 MHz in the lumped loop bench, the running image rejection at the outputs read
+44.1 to 44.6 dB at code 8, and the production trim at the outputs stalled near 38 dB
+(production trim, above).
+
+Cause
+~~~~~
+
+The ``opamp`` cell was replaced, in a copy outside the product, by a behavioural one of
+80 dB with one pole and a 20 ohm output, its internal node clamped to the rails so that the
+supply ramp cannot wind it up, and the ``sampler`` bench ran on the extracted core at tt
+for four unity-gain frequencies (``signoff sim signoff/putsinc.toml sampler --corner tt
+--at=opamp_ugb=...``). The lag is the part of the summing nodes' state at the boundary
+that follows the tone, as a share of the channel's own window step. Q/I and the phase
+error are those of the wanted tone's state as sampled at the outputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Opamp
+     - Lag I, Q (%)
+     - Q/I, phase error (deg) at the outputs
+     - ``image_held_db``
+     - ``map_sideband_db``
+     - ``image_running_db``
+   * - first opamp (73 MHz in the lumped bench)
+     - 8.18, 12.84
+     - 0.9868, -0.55
+     - 63.7
+     - 56.2
+     - 44.2
+   * - one pole, 100 MHz
+     - 0.04, 2.07
+     - 1.0007, -0.08
+     - 57.4
+     - 62.0
+     - 54.5
+   * - one pole, 200 MHz
+     - 0.02, 1.13
+     - 1.0003, -0.10
+     - 57.2
+     - 61.2
+     - 55.3
+   * - one pole, 300 MHz
+     - 0.01, 0.77
+     - 1.0002, -0.11
+     - 57.1
+     - 59.5
+     - 54.6
+   * - one pole, 500 MHz
+     - 0.01, 0.46
+     - 1.0000, -0.12
+     - 57.0
+     - 58.1
+     - 53.7
+
+The Q lag falls as the unity-gain frequency rises, because the last phase of a window is
+Q's and its current stops only at the boundary. The image rejection at the outputs stays
+within the fit's spread from 100 to 500 MHz, so a one-pole loop of 100 MHz already holds
+50 dB, while the first opamp's loop did not. The lag and the rest of the imbalance add as
+vectors. Recomputed on each record with the lag set to zero, the image rejection reads
+53.0 to 53.6 dB, the first opamp's record included (53.2 dB), so its lag alone took the
+figure to 44.2 dB. With the lag scaled by 5 the 100 MHz record falls to 49.3 dB. The
+first opamp's record is the ``sampler`` bench of commit eb8d047 at tt, read again by this
+post script.
+
+The limit of ``pins_lag`` follows from these runs. At the centre the state is 12.9 times a
+window step (1 / (1 - 0.922)), so a lag difference d between I and Q, as a share of the
+window step, leaks d / (2 x 12.9) of the wanted tone onto the image. Without the lag the
+outputs read 53.5 dB, a leak of 2.1e-3. For 50 dB (3.16e-3) with the two leaks in phase,
+the lag may add 1.05e-3, so d may reach 2.7 %. The I lag stays at 0.2 % or less, because
+I's last phase ends 5 ns before the boundary, so each channel is held to 2.5 %.
+
+Loop bench on the drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An AC run of the extracted core alone at tt, held in phase 0 and rotation state 0, gave
+2.08 pF from an I summing node to ground and 2.61 pF from a Q summing node (the
+transconductor's output not counted), 29.85 pF of CF and CR, and 0.50 pF on each output
+from the rotation gates. The lumped bench had 0.3 pF and a CR on two integrators only. The
+``integrator_loop`` bench now holds the drawn core in phase 0 and rotation state 0 at code
+8, so that every integrator has one CR and each summing node its drawn switches, trim
+slices and wiring. The first opamp crossed over there at 49.5 MHz on I and 52.1 MHz on Q,
+with 58.7 degrees at tt, against 73 MHz and 68.8 degrees in the lumped bench.
+
+* The lumped bench's operating point came from 1.1 Gohm rhigh paths and the CMFB. With the
+  drawn core the I summing nodes also see the dump path through the transconductor's
+  output, and at slow the operating point failed (gmin and source stepping failed,
+  ``vgnd`` read 0.16 V and the I outputs 1.05 V). The same failure came with the first
+  opamp. DC-only servos now hold every output at vcmo (1 mA/V behind a 1e9 H choke), and a
+  bench source sets ``vctl`` by secant steps for no common-mode current into I, as in the
+  ``im3`` bench. Servos of 1 uA/V could not take the transconductor's common-mode current
+  and drove the secant off its range.
+* In phase 0 the I loops fall below unity gain near 200 Hz, because of the dump path, and
+  their phase turns a whole lead below the crossover. The sweeps start at 10 kHz, and the
+  phase margin reads the lag at the crossover in (-360, 0] degrees. Unwrapped from 1 Hz,
+  the I loop of the first cut read 421.7 degrees for a margin of 61.7.
+* The model's opamp gain is now read at 10 kHz on the idle Q loops.
+
+Opamp
+~~~~~
+
+The second stage's load is about 4 pF: the 1 pF next stage, the 0.5 pF of rotation gates,
+the summing node through CF, and the opamp's own drains. Each step below was one run of
+the loaded loop bench at tt (probe on Q+), with the netlist of the step before it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Crossover (MHz)
+     - Margin (deg)
+   * - first cut: pair 96/0.5 um at 80 uA, second stage 192/0.25 um at 1.0 mA, Cc 0.8 pF,
+       Rz 0.85 kohm
+     - 143.6
+     - 65.9
+   * - Cc 0.55 pF
+     - 184.3
+     - 45.5
+   * - Rz 1.3 kohm (zero below the crossover lifts it)
+     - 183.1
+     - 66.3
+   * - Rz 1.8 kohm
+     - 249.8
+     - 48.5
+   * - Rz 2.6 kohm
+     - 299.7
+     - 25.1
+   * - Rz 1.3 kohm, second stage 288/0.25 um at 1.5 mA
+     - 178.2
+     - 71.5
+   * - Rz 1.3 kohm, second stage 128/0.25 um (less gate capacitance on the first stage's
+       output)
+     - 178.2
+     - 69.2
+   * - Rz 1.3 kohm, second stage 128/0.13 um
+     - 227.9
+     - 77.1
+   * - Rz 1.3 kohm, second stage 128/0.18 um
+     - 202.6
+     - 73.0
+   * - second stage 96/0.18 um at 0.64 mA, Rz 1.56 kohm
+     - 211.2
+     - 65.0
+
+The pole that limited the margin is the nulling resistor's, Rz times the gate capacitance
+of the second stage, so the second stage is short. At 0.13 um the kit gives that device
+47 fF of gate capacitance for 16.6 um2 of gate, a third of the 0.18 um device's per
+area, so the design does not rest on the minimum length. At 0.64 mA and Rz 1.56 kohm the
+slow corner read 58.1 degrees at 275 MHz, fast 63.9 degrees at 179 MHz, and the tail's
+margin over its Vdsat at slow was 0.100 V.
+
+* A pair of 128 um for more headroom read 57.2 degrees at tt and 48.0 at slow, because its
+  drains load the fold node.
+* Rz of 1.3 kohm read 68.1 degrees at slow and 63.0 at fast, but only 179 MHz at tt and
+  161 MHz at fast.
+* The built opamp has Rz 1.43 kohm, and its bias diode and unit copies run at 0.42 uA/um
+  (24 um at 10 uA), which lowers the tail's Vdsat. The loop bench reads 66.7 degrees at
+  196 MHz at tt, 63.0 at 252 MHz at slow and 63.6 at 170 MHz at fast, and the tail keeps
+  0.107 V at slow. Each opamp draws about 0.95 mA.
+
+Whole sampler
+~~~~~~~~~~~~~
+
+The whole ``signoff run signoff/putsinc.toml`` of this change (8 cores, beside other
+runs, extracted core) read these ``sampler`` figures at code 8 without mismatch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - ``image_running_db`` (row ``pins_image``, at least 50 dB)
+     - 58.07
+     - 60.12
+     - 59.78
+   * - ``lag_i_pct``, ``lag_q_pct`` (row ``pins_lag``, at most 2.5 %)
+     - 0.20, 2.04
+     - 0.12, 1.95
+     - 0.17, 2.02
+   * - ``image_held_db``
+     - 57.19
+     - 57.81
+     - 56.91
+   * - ``map_sideband_db``
+     - 62.07
+     - 64.94
+     - 68.24
+   * - ``sideband_db``
+     - 57.32
+     - 59.98
+     - 60.54
+   * - ``gain_db``
+     - 14.13
+     - 12.68
+     - 15.72
+   * - ``startup_ns``
+     - 1501
+     - 2056
+     - 1301
+   * - ``swing_max_v``
+     - 0.274
+     - 0.234
+     - 0.327
+   * - ``power_mw`` (judged at tt)
+     - 5.64
+     - 4.64
+     - 6.67
+
+With the first opamp the same bench read ``image_running_db`` 44.16, 44.62 and 44.08 dB
+and ``gain_db`` 13.97, 12.56 and 15.57 dB (run of commit 382b027), and 2.41 mW at tt.
+
+The running image rejection at the outputs falls with the sample instant. At tt it reads
+58.1 dB at the boundary, 52.6 dB 0.5 ns later and 46.9 dB 1 ns later (``sampler`` figures
+``image_running_db_0p5ns`` and ``_1ns``), because the rotation make at 0.3 ns and the next
+window's first I charge move the outputs. A next stage must sample within 0.5 ns of the
+boundary, before the rotation switches make.
+
+The start-up at the eight crossings of process (ss, ff), supply (1.08, 1.32 V) and
+temperature (-40, 85 C) with typical passives has its own deck, ``benches/startup.sp``,
+the ``sampler`` deck up to its free response, run with ``signoff sim
+benches/crossings.toml startup --corner NAME``. All eight were started beside the whole
+run and stopped unfinished after 3 to 4 CPU minutes each of about 25 that each needs on
+this machine, so the table is still to be made (signoff/pending). At the CI corners the
+start-up reads 1301 to 2056 ns, against 2213 ns and less with the first opamp.
 
 CPU time
 --------
@@ -932,8 +1181,8 @@ The bench as built lies within 7e-5 in Q/I and 0.17 dB of the runs at reltol 1e-
 Only ``xtrtol=3`` stayed within 0.3 dB of it on all three seeds (0.13, 0.27 and 0.02 dB),
 while ``xtrtol=2`` moved 0.69 and 1.45 dB on seeds 2 and 3: the figure does not converge
 steadily with trtol at reltol 1e-3, so a pass at tt would say little of slow and fast, and
-``imagetrim`` keeps trtol 1. Two shorter records were tried on the three seeds at tt with
-trtol 1 and were not taken:
+``imagetrim`` kept trtol 1 with the first opamp. Two shorter records were tried on the
+three seeds at tt with trtol 1 and were not taken:
 
 * Three input phases (0, 120 and 240 degrees, fitted for the tone and an offset) and one
   settling window in place of four phases and two: Q/I 0.99945, 1.00041 and 0.99910
@@ -943,6 +1192,39 @@ trtol 1 and were not taken:
 * Three input phases with two settling windows: seed 1 1.00152 and -0.120 degree (57.75
   dB), seed 3 1.00094 and +0.062 degree (62.89 dB), against -0.146 and +0.033 degree as
   built, 3.5 dB off on seed 3.
+
+With the faster opamp (integrator speed, above) the tester step at tt took 790 to 886 s
+of CPU a seed with trtol 1, beside seven to ten other runs on the 8 cores, and by the
+estimate of the CPU of the whole run (below) ``.ci/run`` would no longer keep to its 100
+minutes on two cores. The same three seeds with ``xtrtol=7`` (``signoff sim
+signoff/putsinc.toml imagetrim --corner tt``, in a copy with only that change) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - Seed 1 (dB)
+     - Seed 2 (dB)
+     - Seed 3 (dB)
+     - Wall time beside the same runs
+   * - trtol 1
+     - 62.22
+     - 63.79
+     - 96.09
+     - 22 minutes
+   * - ``xtrtol=7``
+     - 64.15
+     - 64.35
+     - 98.80
+     - 13 minutes
+
+Each seed kept code 8. 1.9 dB at 62 dB is a change of about 3e-4 in the imbalance,
+against a trim step of 7e-3 and a limit of 35 dB, so ``imagetrim`` now runs with
+``xtrtol=7`` like the other clocked benches, and its figures at every corner in the
+README and the datasheet come from that setting. At slow and fast the same setting was run once beside the
+whole run, with twelve to fourteen runs on the 8 cores, and five of the six seeds hit the
+bench's 40-minute limit. The one that finished, seed 2 at slow, read 70.96 dB at code 8
+and 66.42 dB at the corner with the code chosen at 27 C and 1.2 V.
 
 The ``sampler`` bench's held windows were also tried at three input phases in place of
 four (``xtrtol=7``, tt): ``gain_db`` 13.970 against 13.972 and ``image_running_db`` 44.12
@@ -1033,14 +1315,21 @@ wcs resistors and capacitors, at 1.08 and 1.32 V. Each bench ran once at each cr
 cover the bias block, and ``alias`` holds every block. ``dr_db`` of ``noise`` ran at 85 C at
 every crossing, as its row asks.
 
-Every row was met at every crossing. The table gives, for each bench and crossing, the
+Every row was met at every crossing. With the faster opamp only ``integrator_loop`` was
+run again at these crossings, and at ``ss_high_cold`` (ss, 1.32 V, -40 C, typical
+passives) and ``ff_low_hot`` (ff, 1.08 V, 85 C, typical passives) of the start-up set: it
+reads 61.1 to 70.3 degrees at the six crossings below, 60.6 degrees at 264 MHz at
+``ss_high_cold`` and 68.1 degrees at ``ff_low_hot``. The loop is slowest at ``ff_hot_low``
+(158 MHz). The ``alias`` and ``noise`` figures below, which hold the opamp, are those of
+the first opamp and were not run again. The table gives, for each bench and crossing, the
 figure nearest its limit. For ``trimslice`` it gives the dump path, because the trim ends
 read -4.145 % and +3.627 % at every crossing. The other rows read 39.6 to 53.4 ps for
 ``overlap_min_ps``, 38.0 to 53.1 ps for ``edge_ps`` and 1.00 for ``rppd_noise_ratio``. The
 smallest margin is the dump path at ``ss_bcs_high``, 10.10 kohm against at least 10 kohm,
 while it reads 15.60 kohm at ``ss_bcs_low``. No crossing here runs tt or ff at 1.32 V and
 -40 C. ``gm_loop`` and ``integrator_loop`` have their least phase margin at ``ss_bcs_high``
-(59.6 and 60.8 degrees), and ``im3`` is worst at ``ff_wcs_low`` (-50.7 dBc). Each of these
+(59.6 and 60.8 degrees with the first opamp), and ``im3`` is worst at ``ff_wcs_low``
+(-50.7 dBc). Each of these
 figures is worse than at any of the three CI corners (the README's Results). One
 ``signoff sim`` of a block bench took 2.6 to 65 s of CPU with three runs beside each other,
 and one of ``alias`` took 247 to 305 s.
@@ -1201,37 +1490,37 @@ and one of ``alias`` took 247 to 305 s.
    * - ``integrator_loop``
      - ss_cold
      - ``pm_deg`` (deg)
-     - 64.6
+     - 65.0
      - at least 55
      - yes
    * - ``integrator_loop``
      - ff_hot_low
      - ``pm_deg`` (deg)
-     - 65.6
+     - 64.0
      - at least 55
      - yes
    * - ``integrator_loop``
      - ss_bcs_low
      - ``pm_deg`` (deg)
-     - 62.1
+     - 63.8
      - at least 55
      - yes
    * - ``integrator_loop``
      - ss_bcs_high
      - ``pm_deg`` (deg)
-     - 60.8
+     - 61.1
      - at least 55
      - yes
    * - ``integrator_loop``
      - ff_wcs_low
      - ``pm_deg`` (deg)
-     - 74.8
+     - 70.3
      - at least 55
      - yes
    * - ``integrator_loop``
      - ff_wcs_high
      - ``pm_deg`` (deg)
-     - 74.2
+     - 68.5
      - at least 55
      - yes
    * - ``cmfb_loop``

@@ -8,7 +8,9 @@ budgets. A second reading of the plan added four cases on the trim and the noise
 which added rows 15 to 17. The layout of the core, as drawn, was reviewed by a reader who
 saw only the specification and the layout's description with its extracted capacitances,
 which added rows 18 to 21. The drawn and extracted core was then run from a clean clone
-and read as a design, which added rows 22 to 24. Each row below gives the failing case, its severity, the fix
+and read as a design, which added rows 22 to 24. The faster opamp that row 24 asked for changed the plan, and a
+reader who saw only the specification and the changed plan reviewed it, which added rows
+25 and on. Each row below gives the failing case, its severity, the fix
 that the design carries, and the test or run in this project that covers it.
 
 .. list-table::
@@ -212,8 +214,10 @@ that the design carries, and the test or run in this project that covers it.
      - serious
      - The clocked decks of ``sampler``, ``alias`` and ``model`` run with ``xtrtol=7``,
        the truncation tolerance of the analog benches, in place of the 1 that the
-       phase generator's XSPICE devices set. ``imagetrim`` keeps trtol 1, because its
-       held figures moved by up to 0.6 dB at tt with ``xtrtol=7`` and 1.5 dB with 2.
+       phase generator's XSPICE devices set. ``imagetrim`` kept trtol 1, because its
+       held figures moved by up to 0.6 dB at tt with ``xtrtol=7`` and 1.5 dB with 2,
+       until the faster opamp of row 24 made it too slow for two cores, and it now
+       runs with ``xtrtol=7`` too. Tests run beside the sign-off in ``.ci/run``.
      - Convergence runs at tt before and after, and the CPU of every bench in two clean
        clones pinned to two cores, before and after (design notes, CPU time).
    * - 24. The outputs at the sample carry the summing nodes' state, which follows the
@@ -223,6 +227,76 @@ that the design carries, and the test or run in this project that covers it.
        a behavioural opamp of 500 MHz in place of ``opamp`` raised ``image_running_db``
        to 53.7 dB at tt.
      - serious
-     - None in the design yet.
-     - The printed row ``image_running`` shows the outputs' figure at every corner beside
-       the held rows. Listed as ``running_image`` in signoff/pending.
+     - A faster integrator loop. Runs with a one-pole opamp in a copy outside the product
+       showed that a loop of 100 MHz or more holds the outputs' figure at 53.7 to 55.3 dB,
+       and set the limit of the Q lag (design notes, integrator speed). The opamp's second
+       stage is short and carries 0.64 mA, and its loop, probed in the drawn core, crosses
+       over at 170 to 252 MHz over the corners with 63 degrees or more.
+     - Rows ``pins_image`` (``image_running_db`` at least 50 dB) and ``pins_lag`` (lag of
+       I and Q at most 2.5 % of the window step) at every corner on the extracted core.
+       ``make production`` at the outputs with a planted Q change of each sign (design
+       notes, production trim).
+   * - 25. The tail of the opamp keeps less than 0.1 V over its Vdsat at slow: with the
+       pair's gate at 0.40 V and ss, -40 C the pair needs a Vsg of 0.515 V, which leaves
+       the tail 0.165 V against a Vdsat of 0.102 V (0.063 V of margin).
+     - serious
+     - None needed in the built design. ``vgnd`` is vdd/3, 0.36 V at slow, and not 0.40 V,
+       and the bias diode runs at 0.42 uA/um so that the tail's Vdsat is low. The reviewer
+       computed 0.105 V for that case.
+     - ``integrator_loop`` prints ``tail_margin_v``: 0.107 V at slow, 0.229 V at tt (run of
+       the built opamp, design notes, integrator speed).
+   * - 26. The 96/0.18 um output device at 0.64 mA has a Vdsat of 0.18 V at slow and
+       0.22 V at ff, 85 C, 1.08 V, so at vcmo + 0.36 V it sits at the edge of saturation
+       and the loop gain falls by 6 to 9 dB there.
+     - minor
+     - None. The outputs swing less than that in operation (row ``output_swing``, at most
+       0.36 V by design, and the ``swing_max_v`` figures of the run in the README).
+     - Row ``output_swing``. The loop's gain at the ends of the swing was not run.
+   * - 27. A nulling resistor that puts its zero below the crossover makes the crossover
+       follow the load. In the reviewer's own sizing of the plan the margin fell from 60.0
+       to 54.4 degrees at slow when the next stage's 1 pF was taken off, and to 47.0
+       degrees with that and the ss, 1.32 V, -40 C crossing together.
+     - serious
+     - Not seen on the built opamp. With 0.5 pF on each output in place of the next
+       stage's 1 pF, the loaded loop at slow read 63.3 degrees at 272 MHz on the idle
+       integrator against 63.0 degrees at 252 MHz with it (one run each outside CI).
+     - ``integrator_loop`` at every corner, and at the crossings (design notes,
+       crossings).
+   * - 28. The ``integrator_loop`` bench holds only phase 0, so it never probes an idle I
+       integrator or a Q integrator with the transconductor on it, and only one load.
+     - serious
+     - The same bench held in phase 1 was run once at slow: the idle I integrator read
+       62.9 degrees at 253 MHz and the loaded Q integrator 66.8 degrees, the same as the
+       idle Q (63.0) and loaded I (66.8) of phase 0 within 0.1 degree. The bench keeps
+       phase 0, whose idle and loaded integrators cover both cases.
+     - The phase-1 and 0.5 pF runs above (design notes, integrator speed).
+   * - 29. An ideal current source behind a choke is not DC-only: the choke carries the
+       source's current at every frequency, which moves the margin by 1 to 39 degrees
+       for 0.1 to 10 mS.
+     - serious
+     - The plan's words were unclear, and the bench does what the fix asks. The choke is
+       in the sensing path: a VCVS drives the choke into 1 ohm, whose voltage sets the
+       current source, so the servo's gain falls by 6e9 at 1 Hz.
+     - The bench run again at slow with a 1e10 H choke: every margin and crossover the
+       same to the printed digit.
+   * - 30. A ``pins_lag`` limit of 2 % sits on what the opamp gives: the reviewer's
+       transient of its own sizing read 1.98 to 2.08 % at the three corners, while a 2 %
+       lag on Q alone costs only 62 dB of image rejection.
+     - serious
+     - The limit follows from the part of the image that the lag may add to the rest
+       (design notes, integrator speed): 2.5 % on each channel.
+     - Row ``pins_lag`` at every corner.
+   * - 31. The noise estimate leaves out the opamps' wideband noise sampled at the
+       outputs, about 2kT gamma F / (beta Cc) a sample. By hand this costs the dynamic
+       range about 2 dB (69.6 dB at tt, about 68.8 dB at 85 C, against at least 66).
+     - minor
+     - None in this change. The estimate above is the reviewer's, by hand, and was not
+       run.
+     - Row ``dynamic_range`` holds the ``.noise`` estimate without this term.
+   * - 32. The opamp power leaves out the bias branches and the output sink's mirror
+       error: 1.30 mW each in the reviewer's sizing, over the plan's 1.2 mW.
+     - minor
+     - The built opamp's sink is sized for the higher Vds of the output (40 copies of its
+       diode for 0.64 mA).
+     - Row ``power``: 5.64 mW for the whole sampler at tt, about 1.15 mW an opamp
+       (``sampler`` at tt).

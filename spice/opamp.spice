@@ -3,40 +3,44 @@
 .subckt opamp inm inp out ib vdd vss
 
 * PMOS bias from the 10 uA sink
-XMPB ib ib vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 m=1 ; diode, gm/ID 16 so the tail keeps its headroom
-XMPT tail ib vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8 m=1 ; tail, 4 units, 40 uA
-XMPN vbn ib vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 m=1 ; one unit into the NMOS diode
-XMPC vcn ib vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 m=1 ; one unit into the NMOS cascode bias
+XMPB ib ib vdd vdd sg13_lv_pmos w=24u l=0.5u ng=3 m=1 ; diode at 0.42 uA/um, low Vdsat keeps the tail out of triode at slow
+XMPT tail ib vdd vdd sg13_lv_pmos w=384u l=0.5u ng=48 m=1 ; tail, 16 units, 160 uA
+XMPN vbn ib vdd vdd sg13_lv_pmos w=24u l=0.5u ng=3 m=1 ; one unit into the NMOS diode
+XMPC vcn ib vdd vdd sg13_lv_pmos w=24u l=0.5u ng=3 m=1 ; one unit into the NMOS cascode bias
+XMPO vbo ib vdd vdd sg13_lv_pmos w=24u l=0.5u ng=3 m=1 ; one unit into the output sink's diode
 
 * NMOS bias
 XMNB vbn vbn vss vss sg13_lv_nmos w=8u l=2u ng=1 m=1 ; diode, gm/ID 13, long L for low 1/f noise in the sinks
 XMNC vcp vbn vss vss sg13_lv_nmos w=8u l=2u ng=1 m=1 ; one unit out of the PMOS cascode bias
 XMCN vcn vcn vss vss sg13_lv_nmos w=0.8u l=2u ng=1 m=1 ; strong inversion, about 0.2 V over the cascode Vgs
-XMCP vcp vcp zcp vdd sg13_lv_pmos w=2.4u l=0.25u ng=1 m=1 ; replica of the PMOS cascode at half density
+XMCP vcp vcp zcp vdd sg13_lv_pmos w=2.4u l=0.25u ng=1 m=1 ; replica of the PMOS cascode
 XMCQ zcp vcp vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 ; triode, sets about 0.2 V across the PMOS mirror
+XMNO vbo vbo vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1 ; diode of the output sink
 
 * input pair, wells tied to the tail
-XM1 f1 inm tail tail sg13_lv_pmos w=144u l=1u ng=8 m=1 ; gm/ID 21, L = 1 um for 1/f noise and gain
-XM2 f2 inp tail tail sg13_lv_pmos w=144u l=1u ng=8 m=1 ; gm/ID 21, L = 1 um for 1/f noise and gain
+XM1 f1 inm tail tail sg13_lv_pmos w=96u l=0.5u ng=8 m=1 ; gm/ID 15 at 80 uA, narrow enough to keep the fold pole high
+XM2 f2 inp tail tail sg13_lv_pmos w=96u l=0.5u ng=8 m=1 ; gm/ID 15 at 80 uA, narrow enough to keep the fold pole high
 
 * folding sinks and NMOS cascodes
-XM3 f1 vbn vss vss sg13_lv_nmos w=32u l=2u ng=4 m=1 ; 4 units, pair current plus 20 uA
-XM4 f2 vbn vss vss sg13_lv_nmos w=32u l=2u ng=4 m=1 ; 4 units, pair current plus 20 uA
-XM5 d1 vcn f1 vss sg13_lv_nmos w=5u l=0.5u ng=1 m=1 ; gm/ID 13, short L keeps the fold pole high
-XM6 o1 vcn f2 vss sg13_lv_nmos w=5u l=0.5u ng=1 m=1 ; gm/ID 13, short L keeps the fold pole high
+XM3 f1 vbn vss vss sg13_lv_nmos w=104u l=2u ng=13 m=1 ; 13 units, pair current plus 50 uA
+XM4 f2 vbn vss vss sg13_lv_nmos w=104u l=2u ng=13 m=1 ; 13 units, pair current plus 50 uA
+XM5 d1 vcn f1 vss sg13_lv_nmos w=12u l=0.5u ng=2 m=1 ; gm/ID 13 at 50 uA
+XM6 o1 vcn f2 vss sg13_lv_nmos w=12u l=0.5u ng=2 m=1 ; gm/ID 13 at 50 uA
 
 * PMOS cascoded mirror
-XM11 d1 vcp z1 vdd sg13_lv_pmos w=8u l=0.25u ng=1 m=1 ; gm/ID 12, short L for speed
-XM12 o1 vcp z2 vdd sg13_lv_pmos w=8u l=0.25u ng=1 m=1 ; gm/ID 12, short L for speed
-XM9 z1 d1 vdd vdd sg13_lv_pmos w=24u l=0.75u ng=2 m=1 ; gm/ID 12, area for 1/f noise, L short enough for the mirror pole
-XM10 z2 d1 vdd vdd sg13_lv_pmos w=24u l=0.75u ng=2 m=1 ; gm/ID 12, area for 1/f noise, L short enough for the mirror pole
+XM11 d1 vcp z1 vdd sg13_lv_pmos w=20u l=0.25u ng=2 m=1 ; gm/ID 12, short L for speed
+XM12 o1 vcp z2 vdd sg13_lv_pmos w=20u l=0.25u ng=2 m=1 ; gm/ID 12, short L for speed
+XM9 z1 d1 vdd vdd sg13_lv_pmos w=16u l=0.25u ng=2 m=1 ; gm/ID 12, short L puts the mirror pole above 1 GHz
+XM10 z2 d1 vdd vdd sg13_lv_pmos w=16u l=0.25u ng=2 m=1 ; gm/ID 12, short L puts the mirror pole above 1 GHz
 
 * output stage
-XM7 out o1 vdd vdd sg13_lv_pmos w=48u l=0.25u ng=5 m=1 ; gm/ID 11, short L for the output pole
-XM8 out vbn vss vss sg13_lv_nmos w=112u l=2u ng=14 m=1 ; 14 units, about 160 uA
+* The 0.18 um second stage has a third of the 0.25 um device's gate capacitance at the
+* same gm. That capacitance, on o1, set the pole of the nulling resistor.
+XM7 out o1 vdd vdd sg13_lv_pmos w=96u l=0.18u ng=12 m=1 ; gm about 6.3 mS at 0.64 mA against about 4 pF of load
+XM8 out vbo vss vss sg13_lv_nmos w=160u l=0.5u ng=20 m=1 ; 40 diode copies, 0.64 mA with the sink's higher Vds
 
 * Miller compensation with nulling resistor
-XRZ o1 cz vss rppd w=1e-6 l=11e-6 m=1 ; about 2.9 kohm, zero near the output pole
-XCC cz out cap_cmim w=26e-6 l=26e-6 m=1 ; 1.0 pF
+XRZ o1 cz vss rppd w=1e-6 l=5.5e-6 m=1 ; about 1.4 kohm, zero just above the crossover
+XCC cz out cap_cmim w=23e-6 l=23e-6 m=1 ; 0.8 pF
 
 .ends opamp

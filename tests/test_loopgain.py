@@ -72,6 +72,26 @@ def test_phase_margin_known_answer():
     assert 30 < margin < 80
 
 
+def test_lead_and_back_reads_the_lag():
+    print("a loop whose phase turns a whole lead below the crossover")
+    _, _, _, true = model(FREQ)
+    expected, _ = loopgain.phase_margin(FREQ, true)
+    # a lead that grows by a whole turn in small steps between 100 kHz and 1 MHz, as an
+    # integrator with a resistive summing node inside the CMFB loop shows
+    turn = np.clip((np.log10(FREQ) - 5.0) / 1.0, 0.0, 1.0) * 2 * math.pi
+    margin, _ = loopgain.phase_margin(FREQ, true * np.exp(1j * turn))
+    assert margin == pytest.approx(expected, abs=1e-9)
+
+
+def test_lag_past_half_turn_is_negative():
+    print("a loop that lags more than 180 degrees at the crossover reads a negative margin")
+    _, _, _, true = model(FREQ)
+    margin, crossover = loopgain.phase_margin(FREQ, true)
+    extra = np.exp(-1j * math.radians(margin + 20) * np.clip(FREQ / crossover, 0, 1))
+    late, _ = loopgain.phase_margin(FREQ, true * extra)
+    assert late == pytest.approx(-20, abs=0.5)
+
+
 def test_positive_feedback_fails():
     print("a sign flip must not read as a margin")
     _, _, _, true = model(FREQ)

@@ -38,6 +38,20 @@ def without_row(tmp_path, row):
     return path
 
 
+def test_values_split_over_two_files(tmp_path):
+    print("plots test: the image rows in a second values file, as a bench run again")
+    with open(VALUES, newline="") as handle:
+        lines = handle.read().splitlines(keepends=True)
+    image = [line for line in lines if line.startswith("image_rejection")]
+    first, second = tmp_path / "run.csv", tmp_path / "again.csv"
+    first.write_text("".join(line for line in lines if line not in image), newline="")
+    second.write_text(lines[0] + "".join(image), newline="")
+    result = run_plots(f"{first},{second}", tmp_path / "out")
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "out" / "image_rejection.png").is_file()
+    assert run_plots(first, tmp_path / "alone").returncode != 0
+
+
 def test_synthetic_values_make_all_plots(tmp_path):
     plots.main([VALUES, str(tmp_path), CORE])
     for name in PLOTS:

@@ -82,6 +82,20 @@ def test_lag_at_the_boundary_counts():
     assert figures["gain_db"] == pytest.approx(20 * math.log10(wanted / 0.1), abs=0.01)
 
 
+def test_delayed_lag_at_the_boundary_is_the_lag():
+    print("the outputs' tone part at no delay is the summing nodes' lag")
+    columns, params = synthetic_record(lag=(0.02 + 0.01j, -0.015 + 0.005j))
+    _, lag, _ = samplerbench.held_charges(columns, params)
+    assert np.allclose(samplerbench.delayed_lag(columns, params, 0.0), lag, atol=1e-9)
+
+
+def test_lag_pct_is_the_larger_channel():
+    print("lag_pct takes the larger of the two channels' lags")
+    figures = samplerbench.analyse(*synthetic_record(lag=(0.001j, 0.004)))
+    assert figures["lag_pct"] == pytest.approx(max(figures["lag_i_pct"], figures["lag_q_pct"]))
+    assert figures["lag_q_pct"] > figures["lag_i_pct"]
+
+
 def test_doubled_charges_read_six_db_more():
     single = samplerbench.analyse(*synthetic_record())
     double = samplerbench.analyse(*synthetic_record(charges=2 * BALANCED))

@@ -9,7 +9,7 @@ import tomllib
 CORNERS = ("tt", "slow", "fast")
 
 # benches whose circuit holds the drawn core
-WITH_CORE = {"sampler", "imagetrim", "alias", "phdrv", "rotswitch", "trimslice", "noise", "model"}
+WITH_CORE = {"sampler", "imagetrim", "alias", "phdrv", "rotswitch", "trimslice", "noise", "model", "integrator_loop"}
 NO_CORNER = {"logic", "flow"}
 LEVELS = {
     "coreslice": "extracted core alone",

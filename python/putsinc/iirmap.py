@@ -158,26 +158,30 @@ class ToneResponse:
         return 20 * math.log10(abs(self.wanted) / abs(self.mirror)) if self.mirror else math.inf
 
 
-def tone_response(matrix, charges, step_rad, lag=(0j, 0j)):
+def tone_response(matrix, charges, step_rad, lag=(0j, 0j), sample=None):
     """Steady Z components of a tone, sampled where the outputs lag the state by lag
 
     lag is the complex part of the sampled outputs that the last tap of the window leaves
     on the summing nodes, referred to the tone's phase at the start of that window.
+    sample, a 2 x 2 map, takes the state at the boundary to the outputs at a later
+    sample instant; by default the outputs are sampled at the boundary.
     """
     state = steady_state(matrix, charges, step_rad)
+    if sample is not None:
+        state = np.asarray(sample, dtype=float) @ state
     sampled = state + np.asarray(lag, dtype=complex) * cmath.exp(-1j * step_rad)
     wanted, mirror = z_parts(sampled)
     return ToneResponse(complex(wanted), complex(mirror), sampled)
 
 
-def image_rejection_db(matrix, charges, step_rad, lag=(0j, 0j)):
+def image_rejection_db(matrix, charges, step_rad, lag=(0j, 0j), sample=None):
     """Wanted tone's gain over the image tone's leak onto the wanted channel, rotation running
 
     The image tone sits as far below fclk/4 as the wanted tone lies above it, so it advances
     by -step_rad a window. Its window charges are taken equal to the wanted tone's, because
     the two tones lie 175 kHz apart on the flat top of the FIR, which is the same for I and Q.
     """
-    wanted = tone_response(matrix, charges, step_rad, lag)
-    image = tone_response(matrix, charges, -step_rad, lag)
+    wanted = tone_response(matrix, charges, step_rad, lag, sample)
+    image = tone_response(matrix, charges, -step_rad, lag, sample)
     # the image lands on -step, and its own mirror is the leak onto +step
     return 20 * math.log10(abs(wanted.wanted) / abs(image.mirror)) if image.mirror else math.inf

@@ -98,9 +98,10 @@ Rifn ifn_src ifn 50
 {bench_file("held.inc")}
 {bench_file("settled.inc")}
 {bench_file("drive.inc")}
-* trtol stays at the 1 that the phase generator's XSPICE devices set: at 7 the held
-* Q/I moved by 4e-4, 0.5 dB of image rejection near 57 dB (design notes, CPU time)
-.options method=gear
+* The phase generator's XSPICE devices lower trtol to 1 unless xtrtol sets it. 7, as
+* in the other clocked benches, cut this bench's time by about 40 % with the faster
+* opamp and moved the held Q/I by about 3e-4 (design notes, CPU time).
+.options method=gear xtrtol=7
 .end
 """
 

@@ -11,7 +11,7 @@ from putsinc import loopgain, records
 SWING_V = 0.36
 SETTLE_V = 0.02
 OUTPUTS = ("oip", "oqp", "oin", "oqn")
-INTEGRATOR_CASES = ("op0_cr", "op1_cr", "op2", "op3")
+INTEGRATOR_CASES = ("op0", "op1", "op2", "op3")
 CMFB_CASES = ("vctl",)
 
 

@@ -76,7 +76,11 @@ def phase_margin(freq, loop_gain):
     share = y0 / (y0 - y1) if y0 != y1 else 0.0
     crossover = math.exp(x0 + share * (x1 - x0))
     phase_at = phase[index - 1] + share * (phase[index] - phase[index - 1])
-    return 180.0 + math.degrees(phase_at), crossover
+    # The lag at the crossover is read in (-360, 0] degrees. A loop whose low-frequency
+    # phase passes through a lead and back (an integrator whose summing node has a
+    # resistive path, with the CMFB loop around it) unwraps a whole turn high.
+    lag = (math.degrees(phase_at) % 360.0) - 360.0
+    return 180.0 + lag, crossover
 
 
 def gain_at(freq, loop_gain, target_hz):

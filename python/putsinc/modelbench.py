@@ -21,8 +21,11 @@ MODEL_SOURCES = ("model/model_run.sv", "model/putsinc_model.sv", "rtl/phasegen.s
 IM3_TONES = (50e6, 51e6)
 IM3_WINDOW = (0.2e-6, 1.2e-6)
 IM3_TONE_AMPLITUDE = 0.1
-LOOP_CASES = ("op0_cr", "op1_cr")
-OPAMP_GAIN_HZ = 1e3
+LOOP_CASES = ("op0", "op1", "op2", "op3")
+# the idle Q integrators: in phase 0 the I summing nodes see the dump path, which
+# lowers their loop gain below 100 kHz
+GAIN_CASES = ("op1", "op3")
+OPAMP_GAIN_HZ = 1e4
 ROTATION_MAKE_NS = 0.3
 
 # transistor run, in windows after start
@@ -125,7 +128,8 @@ def opamp(folder, header, netlist):
     for case in LOOP_CASES:
         freq, loop = loopbench.probe_loop(folder, case)
         _, crossover = loopgain.phase_margin(freq, loop)
-        gains.append(loopgain.gain_at(freq, loop, OPAMP_GAIN_HZ))
+        if case in GAIN_CASES:
+            gains.append(loopgain.gain_at(freq, loop, OPAMP_GAIN_HZ))
         crossovers.append(crossover)
     return min(gains), 1e9 / (2 * math.pi * min(crossovers))
 

@@ -51,8 +51,23 @@ def fail(message):
     raise SystemExit(f"plots: {message}")
 
 
-def read_row(path, row, samples=False):
-    """Figures of one row of a signoff values.csv, every corner present"""
+def read_row(paths, row, samples=False):
+    """Figures of one row of signoff values.csv files (paths joined by commas), every corner present"""
+    found = []
+    for path in paths.split(","):
+        found += read_file_row(path, row, samples)
+
+    # check that no corner is left out
+    if not found:
+        fail(f"{paths} has no row {row}")
+    absent = [corner for corner in CORNERS if corner not in {figure.corner for figure in found}]
+    if absent:
+        fail(f"row {row} in {paths} lacks the corner(s) {', '.join(absent)}")
+    return found
+
+
+def read_file_row(path, row, samples):
+    """Figures of one row in one values.csv"""
     found = []
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
@@ -76,13 +91,6 @@ def read_row(path, row, samples=False):
             if not math.isfinite(value):
                 fail(f"{path} line {line}: row {row} at {where} is {record['value']}")
             found.append(Figure(corner, number, value, record["netlist"]))
-
-    # check that no corner is left out
-    if not found:
-        fail(f"{path} has no row {row}")
-    absent = [corner for corner in CORNERS if corner not in {figure.corner for figure in found}]
-    if absent:
-        fail(f"row {row} in {path} lacks the corner(s) {', '.join(absent)}")
     return found
 
 
@@ -97,9 +105,9 @@ def one_per_corner(figures, row):
 
 
 def extracted_core(values):
-    """Whether the run that wrote values.csv simulated an extraction of the core"""
-    run = os.path.dirname(os.path.dirname(os.path.abspath(values)))
-    return os.path.isfile(os.path.join(run, "netlists", "core.spice"))
+    """Whether every run that wrote the values.csv files simulated an extraction of the core"""
+    runs = [os.path.dirname(os.path.dirname(os.path.abspath(path))) for path in values.split(",")]
+    return all(os.path.isfile(os.path.join(run, "netlists", "core.spice")) for run in runs)
 
 
 def transistor_source(values, *rows):
@@ -233,24 +241,28 @@ def spread(figures):
     return places
 
 
-def plot_image_rejection(before, after, source, path):
+def plot_image_rejection(before, after, outputs, source, path):
     # draw each corner's seeds, untrimmed left of trimmed
     chart, axes = new_axes()
-    for figures, marker, shift, name in ((before, "o", -0.04, "code 8"), (after, "s", 0.04, "after trim")):
+    for figures, marker, shift, name in ((before, "o", -0.04, "held, code 8"), (after, "s", 0.04, "held, after trim")):
         axes.scatter([place + shift for place in spread(figures)], [figure.value for figure in figures],
                      marker=marker, label=name)
+
+    # the running figure at the outputs, one a corner
+    axes.scatter([CORNERS.index(figure.corner) + 0.3 for figure in outputs], [figure.value for figure in outputs],
+                 marker="D", color="black", label="outputs, running, code 8")
 
     # mark the limit and the stretch
     axes.axhline(IMAGE_LIMIT_DB, color="red", linewidth=1, label=f"limit {IMAGE_LIMIT_DB} dB")
     axes.axhline(IMAGE_STRETCH_DB, color="orange", linewidth=1, linestyle="--",
                  label=f"stretch {IMAGE_STRETCH_DB} dB")
     # leave room below the points for the legend
-    values = [figure.value for figure in before + after] + [IMAGE_LIMIT_DB, IMAGE_STRETCH_DB]
+    values = [figure.value for figure in before + after + outputs] + [IMAGE_LIMIT_DB, IMAGE_STRETCH_DB]
     axes.set_ylim(min(values) - 9, max(values) + 3)
     axes.set_xticks(range(len(CORNERS)), CORNERS)
     axes.set_ylabel("image rejection (dB)")
-    axes.set_title(f"Image rejection over seeds\n{source}", fontsize=8)
-    axes.legend(fontsize=7, loc="lower center", ncol=4)
+    axes.set_title(f"Image rejection over corners and seeds\n{source}", fontsize=8)
+    axes.legend(fontsize=7, loc="lower center", ncol=3)
     axes.grid(alpha=0.3)
     save(chart, path)
 
@@ -274,26 +286,28 @@ def main(argv):
     values, out, core_netlist = argv
 
     # read and check every row before drawing anything
-    if not os.path.isfile(values):
-        fail(f"no values file {values}")
+    for path in values.split(","):
+        if not os.path.isfile(path):
+            fail(f"no values file {path}")
     suppression = one_per_corner(read_row(values, "alias_suppression"), "alias_suppression")
     centres = one_per_corner(read_row(values, "pole_centre"), "pole_centre")
     bandwidths = one_per_corner(read_row(values, "pole_bandwidth"), "pole_bandwidth")
     after = read_row(values, "image_rejection", samples=True)
     before = read_row(values, "image_rejection_pretrim", samples=True)
-    print(f"plots: {len(after)} trimmed and {len(before)} untrimmed image figures from {values}")
+    outputs = list(one_per_corner(read_row(values, "pins_image"), "pins_image").values())
+    print(f"plots: {len(after)} trimmed, {len(before)} untrimmed and {len(outputs)} running image figures from {values}")
     sampler = sampler_from_netlist(core_netlist)
     corner_poles = rebuilt_poles(sampler, centres, bandwidths)
     capacitors = reference_source(core_netlist)
     fir_source = transistor_source(values, suppression.values())
     iir_source = transistor_source(values, centres.values(), bandwidths.values())
-    image_source = transistor_source(values, before, after)
+    image_source = transistor_source(values, before, after, outputs)
 
     # draw the three plots
     os.makedirs(out, exist_ok=True)
     plot_fir(sampler, suppression, (capacitors, fir_source), os.path.join(out, "fir_response.png"))
     plot_iir(sampler, corner_poles, (capacitors, iir_source), os.path.join(out, "iir_response.png"))
-    plot_image_rejection(before, after, image_source, os.path.join(out, "image_rejection.png"))
+    plot_image_rejection(before, after, outputs, image_source, os.path.join(out, "image_rejection.png"))
 
 
 if __name__ == "__main__":

@@ -70,8 +70,8 @@ def free_map(columns, params, delay=0.0, pairs=None):
     return iirmap.fit_map(before, after, states)
 
 
-def held_charges(columns, params):
-    """G and S of the tone from the second held window at each input phase"""
+def held_windows(params):
+    """Start and end times and the tone's phases of the second held window at each input phase"""
     if int(params["held_windows"]) != len(HELD_PHASES_DEG) * WINDOWS_PER_PHASE:
         raise ValueError(f"the deck holds {params['held_windows']:g} windows, the bench reads "
                          f"{len(HELD_PHASES_DEG) * WINDOWS_PER_PHASE}")
@@ -79,11 +79,29 @@ def held_charges(columns, params):
     first = [hold + index * WINDOWS_PER_PHASE + WINDOWS_PER_PHASE - 1 for index in range(len(HELD_PHASES_DEG))]
     starts = params["start"] + params["window"] * np.array(first, dtype=float)
     ends = starts + params["window"]
-    steps = heldbench.across_states(columns, ends) - heldbench.across_states(columns, starts)
     phases = 2 * math.pi * params["tone_hz"] * starts + np.radians(HELD_PHASES_DEG)
+    return starts, ends, phases
+
+
+def held_charges(columns, params):
+    """G and S of the tone from the second held window at each input phase"""
+    starts, ends, phases = held_windows(params)
+    steps = heldbench.across_states(columns, ends) - heldbench.across_states(columns, starts)
     charges, _, residual = iirmap.fit_tone(steps, phases)
     lag, _, _ = iirmap.fit_tone(heldbench.lag_states(columns, ends), phases)
     return charges, lag, residual
+
+
+def delayed_lag(columns, params, delay):
+    """Part of the outputs delay after the boundary that follows the tone, beyond the
+    state across the feedback capacitors at the boundary
+
+    It holds what the summing nodes still owe and the first charge of the next window.
+    """
+    _, ends, phases = held_windows(params)
+    moved = output_states(columns, ends + delay) - heldbench.across_states(columns, ends)
+    lag, _, _ = iirmap.fit_tone(moved, phases)
+    return lag
 
 
 def analyse(columns, params):
@@ -120,6 +138,15 @@ def analyse(columns, params):
     figures["image_running_db"] = iirmap.image_rejection_db(window_map.matrix, charges, step, lag)
     # the held figure of the same record: the window charges' own imbalance, as imagetrim reads it
     figures["image_held_db"] = imbalance.image_rejection_db(*imbalance.gain_imbalance(charges[0], charges[1]))
+    # the part of the summing nodes' state at the boundary that follows the tone, against
+    # each channel's own window step
+    figures["lag_i_pct"] = 100 * abs(lag[0]) / abs(charges[0])
+    figures["lag_q_pct"] = 100 * abs(lag[1]) / abs(charges[1])
+    figures["lag_pct"] = max(figures["lag_i_pct"], figures["lag_q_pct"])
+    # Q over I and the phase error of the wanted tone's state as sampled at the outputs
+    ratio, error = imbalance.gain_imbalance(response.state[0], response.state[1])
+    figures["pins_q_over_i"] = ratio
+    figures["pins_phase_error_deg"] = math.degrees(error)
     balanced = np.array([charges[0], 1j * charges[0]])
     figures["map_sideband_db"] = iirmap.tone_response(window_map.matrix, balanced, step).sideband_db()
     centre, bandwidth = window_map.centre_and_bandwidth(params["window"])
@@ -142,10 +169,15 @@ def analyse(columns, params):
     # The tone's charge in the first nanoseconds of the next window is left out, about
     # 0.1 % of the state.
     state = iirmap.steady_state(window_map.matrix, charges, step)
+    # image rejection sampled after the boundary, with the rotation make in the map and the
+    # tone's own part of the outputs at that instant
     for delay in SAMPLE_DELAYS_NS:
         delayed = free_map(columns, params, delay * 1e-9)
         wanted, _ = iirmap.z_parts(delayed.matrix @ state)
-        figures["gain_db_" + f"{delay:g}ns".replace(".", "p")] = 20 * math.log10(abs(wanted) / amplitude)
+        label = f"{delay:g}ns".replace(".", "p")
+        figures["gain_db_" + label] = 20 * math.log10(abs(wanted) / amplitude)
+        figures["image_running_db_" + label] = iirmap.image_rejection_db(
+            window_map.matrix, charges, step, delayed_lag(columns, params, delay * 1e-9), delayed.matrix)
 
     # steady swing: tone, one window's charge and the largest DC state, plus the mean's error
     offset = np.max(np.abs(window_map.steady_offset()), axis=0)
@@ -171,8 +203,19 @@ def post(label, data_name, param_names, analyse_record, argv=None):
         records.print_figure(name, value)
 
 
+def analyse_startup(columns, params):
+    """Start-up of the outputs' mean from a record of the supply ramp alone"""
+    mean = (columns["oip"] + columns["oqp"] + columns["oin"] + columns["oqn"]) / 4
+    settled = lowif.settle_time(columns["time"], mean, columns["vcmo"], STARTUP_TOLERANCE)
+    return {"startup_ns": settled * 1e9}
+
+
 def main(argv=None):
     post("samplerbench", "sampler.dat", PARAMS, analyse, argv)
+
+
+def main_startup(argv=None):
+    post("startup", "startup.dat", ("start", "window"), analyse_startup, argv)
 
 
 if __name__ == "__main__":

@@ -77,31 +77,35 @@ switches make again.
 
 `doc/datasheet.rst` holds every row at every corner, for the extracted core, the schematic
 and the model, with the run that made each figure. The table below gives the worst figure
-of each row of the specification over tt, slow and fast (and over the three seeds where the
-row has samples). It comes from the whole `signoff run signoff/putsinc.toml` of commit
-382b027 in a clean clone pinned to two cores (`taskset -c 0,1 bash .ci/run`), with `core` simulated from its extracted layout
-(capacitance only), the other blocks from their schematics and the phase generator in
-Icarus through d_cosim. `make plots` draws the picture above from that run.
+of each row over tt, slow and fast (and over the seeds where the row has samples). It comes
+from the whole `signoff run signoff/putsinc.toml` of this design on 8 cores beside other
+runs, with `core` simulated from its extracted layout (capacitance only), the other blocks
+from their schematics and the phase generator in Icarus through d_cosim. Some runs of it
+did not finish there: `integrator_loop` was run again at every corner with `signoff sim`,
+`imagetrim` has figures at tt only (its slow and fast runs hit their 40-minute limit with
+twelve to fourteen runs on the 8 cores), and `model` has figures at tt and fast only. The
+picture above is still that of the first opamp (commit 382b027) and was not drawn again.
 
 | Row | Limit | Worst figure | Netlist |
 |---|---|---|---|
-| function_typical | 13 to 15 dB | 13.97 dB at tt | extracted core, other blocks schematic |
-| function | 11 to 17 dB | 12.56 to 15.57 dB | extracted core, other blocks schematic |
-| sideband | at least 30 dB | 41.72 dB | extracted core, other blocks schematic |
-| startup | at most 5000 ns | 2213 ns | extracted core, other blocks schematic |
-| power | at most 15 mW | 2.41 mW at tt | extracted core, other blocks schematic |
-| image_rejection | at least 35 dB | 53.44 dB | extracted core, other blocks schematic |
-| image_rejection_stretch | at least 45 dB, stretch | 53.44 dB | extracted core, other blocks schematic |
-| image_rejection_pretrim | printed | 56.65 to 73.64 dB | extracted core, other blocks schematic |
-| image_running (own) | printed | 44.08 to 44.62 dB, code 8, no mismatch | extracted core, other blocks schematic |
-| alias_suppression | at least 30 dB | 36.80 dB | extracted core, other blocks schematic |
+| function_typical | 13 to 15 dB | 14.13 dB at tt | extracted core, other blocks schematic |
+| function | 11 to 17 dB | 12.68 to 15.72 dB | extracted core, other blocks schematic |
+| sideband | at least 30 dB | 57.32 dB | extracted core, other blocks schematic |
+| startup | at most 5000 ns | 2056 ns | extracted core, other blocks schematic |
+| power | at most 15 mW | 5.64 mW at tt | extracted core, other blocks schematic |
+| image_rejection | at least 35 dB | 64.15 dB at tt (slow and fast not run whole) | extracted core, other blocks schematic |
+| image_rejection_stretch | at least 45 dB, stretch | 64.15 dB at tt | extracted core, other blocks schematic |
+| image_rejection_pretrim | printed | 64.15 to 98.80 dB at tt | extracted core, other blocks schematic |
+| pins_image (own) | at least 50 dB | 58.07 dB, code 8, no mismatch | extracted core, other blocks schematic |
+| pins_lag (own) | at most 2.5 % | 2.04 % (Q at tt) | extracted core, other blocks schematic |
+| alias_suppression | at least 30 dB | 37.53 dB | extracted core, other blocks schematic |
 | im3 | at most -45 dBc | -54.27 dBc | schematic, no part of the core |
-| dynamic_range | at least 66 dB | 72.16 dB at 85 C | extracted core, other blocks schematic |
-| integrator_phase_margin | at least 55 deg | 63.49 deg | schematic, no part of the core |
-| cmfb_phase_margin | at least 55 deg | 71.45 deg | schematic, no part of the core |
+| dynamic_range | at least 66 dB | 71.32 dB at 85 C | extracted core, other blocks schematic |
+| integrator_phase_margin | at least 55 deg | 63.03 deg | extracted core, other blocks schematic |
+| cmfb_phase_margin | at least 55 deg | 71.97 deg | schematic, no part of the core |
 | gm_phase_margin | at least 55 deg | 64.74 deg | schematic, no part of the core |
-| model_gain | at most 0.5 dB | 0.140 dB | model, parameters from block runs |
-| model_sndr | at least 60 dB, stretch | 75.11 dB | model, parameters from block runs |
+| model_gain | at most 0.5 dB | 0.198 dB (tt and fast) | model, parameters from block runs |
+| model_sndr | at least 60 dB, stretch | 74.03 dB (tt and fast) | model, parameters from block runs |
 | logic_bench | at most 0 | 0 | logic in Icarus |
 | logic_reset | at most 0 | 0 | logic in Icarus |
 | logic_slack_slow | at least 0 ns | 0.182 ns | routed logic, OpenROAD |
@@ -109,24 +113,21 @@ Icarus through d_cosim. `make plots` draws the picture above from that run.
 | logic_route | at most 0 | 0 | routed logic, OpenROAD |
 
 The `image_rejection` rows are the held measurement that the specification defines, from
-the window charges across the feedback capacitors. The sampled outputs see less, because
-at a window boundary the Q opamps still owe about 13 % of the last window's charge and the
-I opamps about 8 %. The running image rejection at the outputs (row `image_running`, printed:
-`image_running_db` of the `sampler` bench, without mismatch at code 8) is 44.08 to 44.62 dB
-on the extracted core. The same records' held window charges alone give 63.7, 61.5 and
-65.7 dB at tt, slow and fast (`image_held_db` of the `sampler` bench; its post script,
-which prints it from this commit on, was run again on the records of that run). The
-production trim, which reads the outputs, brings Q's gain to I's but cannot remove the
-phase that the lag adds, and stays near 38 dB with a planted Q-phase change of each sign.
-That case is listed as `running_image` in `signoff/pending` (design notes, production
-trim).
+the window charges across the feedback capacitors. The outputs that a next stage samples
+also carry what the summing nodes still owe at the window boundary. The integrator loop
+crosses over at 170 to 252 MHz (`integrator_loop`, probed inside the drawn core), so that
+part is about 2 % of the window step on Q and 0.2 % on I (`pins_lag`), and the running
+image rejection at the outputs at code 8 is 58.07, 60.12 and 59.78 dB at tt, slow and fast
+(`pins_image`), against 44.1 to 44.6 dB with the first opamp. Sample within 0.5 ns of the
+boundary: 1 ns after it the figure is 46.8 to 49.6 dB (`image_running_db_1ns`). The
+production trim at the outputs was not run again on this opamp and stays listed as
+`running_image` in `signoff/pending` (design notes, production trim).
 
-The benches `im3`, `integrator_loop`, `cmfb_loop` and `gm_loop` hold no part of the drawn
-core. The loop benches build each integrator's switches and capacitors in the deck,
-without the extracted wiring. By estimate, not by a run, the 680 fF that the extraction puts
-on each summing node lowers the feedback factor from about 0.994 to 0.976, which lowers the
-loop's crossover and does not cut its margin. `signoff run signoff/core.toml` holds the
-drawn core alone (Layout, below).
+The benches `im3`, `cmfb_loop` and `gm_loop` hold no part of the drawn core. The
+`integrator_loop` bench probes each integrator inside the drawn core, held in phase 0 and
+rotation state 0 at code 8, so every summing node carries its extracted switches, trim
+slices and wiring and every integrator one rotating capacitor. `signoff run
+signoff/core.toml` holds the drawn core alone (Layout, below).
 
 ## Layout
 
