@@ -1023,11 +1023,45 @@ boundary, before the rotation switches make.
 
 The start-up at the eight crossings of process (ss, ff), supply (1.08, 1.32 V) and
 temperature (-40, 85 C) with typical passives has its own deck, ``benches/startup.sp``,
-the ``sampler`` deck up to its free response, run with ``signoff sim
-benches/crossings.toml startup --corner NAME``. All eight were started beside the whole
-run and stopped unfinished after 3 to 4 CPU minutes each of about 25 that each needs on
-this machine, so the table is still to be made (signoff/pending). At the CI corners the
-start-up reads 1301 to 2056 ns, against 2213 ns and less with the first opamp.
+the ``sampler`` deck up to its free response, run once with ``signoff sim
+benches/crossings.toml startup --corner NAME`` (extracted core, about 30 CPU minutes each
+on this machine, eight at once on six cores). Every crossing starts within the 4 us asked
+of it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, supply, temperature
+     - ``startup_ns``
+   * - ss_cold
+     - ss, 1.08 V, -40 C
+     - 1817
+   * - ss_low_hot
+     - ss, 1.08 V, 85 C
+     - 3811
+   * - ss_high_cold
+     - ss, 1.32 V, -40 C
+     - 1257
+   * - ss_high_hot
+     - ss, 1.32 V, 85 C
+     - 1921
+   * - ff_low_cold
+     - ff, 1.08 V, -40 C
+     - 1181
+   * - ff_low_hot
+     - ff, 1.08 V, 85 C
+     - 2181
+   * - ff_high_cold
+     - ff, 1.32 V, -40 C
+     - 931
+   * - ff_high_hot
+     - ff, 1.32 V, 85 C
+     - 1456
+
+The slowest is ss at 1.08 V and 85 C, 3811 ns, which no CI corner holds (slow is cold, and
+its start-up reads 2056 ns). At the CI corners the start-up reads 1301 to 2056 ns, against
+2213 ns and less with the first opamp.
 
 CPU time
 --------
