@@ -104,14 +104,19 @@ def delayed_lag(columns, params, delay):
     return lag
 
 
+def startup_time(columns):
+    """The outputs' mean and the time after which it stays near vcmo"""
+    mean = (columns["oip"] + columns["oqp"] + columns["oin"] + columns["oqn"]) / 4
+    return mean, lowif.settle_time(columns["time"], mean, columns["vcmo"], STARTUP_TOLERANCE)
+
+
 def analyse(columns, params):
     """Every figure of one sampler record, as a dict"""
     time = columns["time"]
     figures = {}
 
     # start-up of the outputs' mean
-    mean = (columns["oip"] + columns["oqp"] + columns["oin"] + columns["oqn"]) / 4
-    settled = lowif.settle_time(time, mean, columns["vcmo"], STARTUP_TOLERANCE)
+    mean, settled = startup_time(columns)
     figures["startup_ns"] = settled * 1e9
     free_start = boundary_times(params, int(params["free_from"]), int(params["free_from"]))[0]
     if settled > free_start - params["window"]:
@@ -205,9 +210,7 @@ def post(label, data_name, param_names, analyse_record, argv=None):
 
 def analyse_startup(columns, params):
     """Start-up of the outputs' mean from a record of the supply ramp alone"""
-    mean = (columns["oip"] + columns["oqp"] + columns["oin"] + columns["oqn"]) / 4
-    settled = lowif.settle_time(columns["time"], mean, columns["vcmo"], STARTUP_TOLERANCE)
-    return {"startup_ns": settled * 1e9}
+    return {"startup_ns": startup_time(columns)[1] * 1e9}
 
 
 def main(argv=None):
