@@ -97,7 +97,10 @@ Vrot_en rot_en 0 {{vdd}}
 
 {bench_file("settled.inc")}
 {bench_file("drive.inc")}
-.options method=gear
+* The phase generator's XSPICE devices lower trtol to 1 unless xtrtol sets it. 7, as in
+* imagetrim, cuts the time of a run and moved the held Q/I there by about 3e-4 (design
+* notes, CPU time), against a trim step of 7e-3 a code.
+.options method=gear xtrtol=7
 .control
 save {heldbench.SAVED}
 tran 0.25n {stop_time(segments):.9g}
