@@ -12,7 +12,7 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: venv core cosim flow logic model test sampler signoff tables bench qphase production running crossings gds layout plots datasheet clean
+.PHONY: venv core cosim flow logic model test sampler signoff tables bench qphase production production-slow running crossings gds layout plots datasheet clean
 
 venv: $(VENV)/done
 
@@ -105,14 +105,20 @@ clean:
 qphase: cosim core
 	$(PYTHON) benches/qphase.py
 
-# production trim on the transistors with a planted Q-phase change of each sign, about
-# 70 CPU minutes and 35 minutes a sign, with at most three ngspice runs at once
+# production trim on the transistors with a planted Q-phase change of each sign, 72 to
+# 82 CPU minutes a sign in the last run, with at most three ngspice runs at once
 production: cosim core
 	signoff sim benches/production.toml production --corner tt --samples 0 --at=q_stretch=1e-10 \
 		--out build/production/plus
 	signoff sim benches/production.toml production --corner tt --samples 0 --at=q_stretch=-1e-10 \
 		--out build/production/minus
 	$(PYTHON) benches/production.py --summary build/production/plus build/production/minus
+
+# the same procedure at slow on the first two mismatch seeds, with no planted change,
+# six ngspice runs at once
+production-slow: cosim core
+	signoff sim benches/production.toml production --corner slow --samples 2 -j 2 \
+		--out build/production/slow
 
 # 100 windows of the running sampler from a settled start, about an hour of CPU
 running: cosim core

@@ -176,12 +176,14 @@ rotation running:
 
 ``python/putsinc/production.py`` is this procedure, and ``make production`` runs it on the
 transistors. The trim corrects gain only, and a Q phase error is left as it is. On the
-model it brings Q gain errors of -3 to +3 % to 55 to 60 dB. On the transistors it was run
-with the first opamp, whose outputs lagged the charge by about 1.3 degrees at the sample,
-and there it stayed near 38 dB at the outputs with a planted Q-phase change of +100 and
--100 ps. It has not been run on the faster opamp, whose running image rejection at the
-outputs is 58 to 60 dB at code 8 (``pins_image``). The design notes (production trim)
-give every figure.
+model it brings Q gain errors of -3 to +3 % to 55 to 60 dB. On the transistors (extracted
+core, read at the outputs with rotation running, ``signoff sim`` of ``make production``'s
+bench on commit e7fc5a3) it takes a planted Q-phase change of +100 ps at tt from 40.28 to
+58.65 dB (code 5) and one of -100 ps from 44.28 to 69.03 dB (code 10). On the first two
+mismatch seeds at slow it reads 55.11 and 62.83 dB at code 8 and ends at 62.88 dB (code 7)
+and 62.83 dB (code 8 kept). The step at the outputs was 0.56 to 0.60 % a code. With the
+first opamp, whose outputs lagged the charge by about 1.3 degrees at the sample, the same
+trim stayed near 38 dB. The design notes (production trim) give every figure.
 
 Performance
 -----------
@@ -347,9 +349,9 @@ notes, one offset per rotation state), and were not read again.
      - 1.00
      - 0.9 to 1.1
 
-The model's passband gain follows the transistors within 0.20 dB at tt and fast (the
-slow run did not finish beside the other runs), and its SNDR for a 100 mV peak tone at the
-low-IF centre is about 74 dB, against the stretch of 60 dB.
+The model's passband gain follows the transistors within 0.20 dB at tt and fast and
+0.26 dB at slow, and its SNDR for a 100 mV peak tone at the low-IF centre is 74 to 76 dB,
+against the stretch of 60 dB.
 
 Plots
 -----
@@ -370,10 +372,9 @@ core, and the points from the transistors.
 
 .. figure:: image_rejection.png
 
-   Image rejection over corners and seeds, before and after trim (``imagetrim``), with
-   the first opamp (run of commit 382b027). It was not drawn again for the faster opamp,
-   because its whole run has ``imagetrim`` figures at tt only. ``make plots`` draws the
-   outputs' running figure (``pins_image``) beside the held ones.
+   Image rejection over corners and seeds, held before and after trim (``imagetrim``),
+   and the outputs' running figure at code 8 (``pins_image``), from the runs named in the
+   first line of the table above.
 
 .. figure:: core_layout.png
 

@@ -34,8 +34,9 @@ that the design carries, and the test or run in this project that covers it.
        ran the transistor test with a planted Q-phase change of each sign (design notes,
        trim test). The held figures follow the trim, but the running ones follow the
        summing nodes' lag at the sample (row 16). ``make production`` repeated it with the
-       production procedure (row 11), and the outputs' figures stay a listed miss
-       (``running_image`` in signoff/pending).
+       production procedure (row 11). With the first opamp the outputs' figures stayed near
+       38 dB. With the faster opamp (row 24) the production trim at the outputs ends at
+       58.65 and 69.03 dB at tt (design notes, production trim).
    * - 2. The transconductor noise budget cannot be met with DC in the rppd and a sink under
        the held node (66.3 to 67.9 dB against 66 dB), and FIR folding was left out.
      - serious
@@ -145,10 +146,12 @@ that the design carries, and the test or run in this project that covers it.
      - serious
      - The new measurement found the cause, the summing nodes' lag at the boundary sample,
        which the held window charges do not see. The trim test was redone on the new
-       measurement and with the production procedure. The lag itself is not fixed.
-     - ``make qphase``, ``make running`` and ``make production`` (design notes). At the
-       outputs Q reads 1.25 degrees later than across the feedback capacitors. Listed as
-       ``running_image`` in signoff/pending.
+       measurement and with the production procedure. The faster opamp of row 24 cut the
+       lag.
+     - ``make qphase``, ``make running`` and ``make production`` (design notes). With the
+       first opamp Q read 1.25 degrees later at the outputs than across the feedback
+       capacitors, and with the faster one less than 0.06 degree at every code
+       (production trim on commit e7fc5a3).
    * - 17. Thin margins. Start-up took 4.58 us at fast against 5 us, and the gain was
        13.44 dB at tt against the 13 dB floor.
      - minor
@@ -234,8 +237,10 @@ that the design carries, and the test or run in this project that covers it.
        over at 170 to 252 MHz over the corners with 63 degrees or more.
      - Rows ``pins_image`` (``image_running_db`` at least 50 dB) and ``pins_lag`` (lag of
        I and Q at most 2.5 % of the window step) at every corner on the extracted core.
-       ``make production`` at the outputs with a planted Q change of each sign (design
-       notes, production trim).
+       ``make production`` at the outputs with a planted Q change of each sign: 40.28 to
+       58.65 dB (+100 ps, code 5) and 44.28 to 69.03 dB (-100 ps, code 10) at tt;
+       ``make production-slow`` on the first two mismatch seeds at slow: 62.88 and
+       62.83 dB after trim (design notes, production trim).
    * - 25. The tail of the opamp keeps less than 0.1 V over its Vdsat at slow: with the
        pair's gate at 0.40 V and ss, -40 C the pair needs a Vsg of 0.515 V, which leaves
        the tail 0.165 V against a Vdsat of 0.102 V (0.063 V of margin).

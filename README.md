@@ -81,10 +81,12 @@ of each row over tt, slow and fast (and over the seeds where the row has samples
 from the whole `signoff run signoff/putsinc.toml` of this design on 8 cores beside other
 runs, with `core` simulated from its extracted layout (capacitance only), the other blocks
 from their schematics and the phase generator in Icarus through d_cosim. Some runs of it
-did not finish there: `integrator_loop` was run again at every corner with `signoff sim`,
-`imagetrim` has figures at tt only (its slow and fast runs hit their 40-minute limit with
-twelve to fourteen runs on the 8 cores), and `model` has figures at tt and fast only. The
-picture above is still that of the first opamp (commit 382b027) and was not drawn again.
+did not finish there and were run again with `signoff sim`: `integrator_loop` at every
+corner on the same tree, `imagetrim` at tt on the same tree and at slow and fast on commit
+5590ee0 (the whole run's slow and fast runs hit their 40-minute limit with twelve to
+fourteen runs on the 8 cores; the bench is the same in both), and `model` at every corner
+on commit e7fc5a3 (its deck is the same as in the whole run). `make plots` drew the picture
+above from the same runs.
 
 | Row | Limit | Worst figure | Netlist |
 |---|---|---|---|
@@ -93,9 +95,9 @@ picture above is still that of the first opamp (commit 382b027) and was not draw
 | sideband | at least 30 dB | 57.32 dB | extracted core, other blocks schematic |
 | startup | at most 5000 ns | 2056 ns | extracted core, other blocks schematic |
 | power | at most 15 mW | 5.64 mW at tt | extracted core, other blocks schematic |
-| image_rejection | at least 35 dB | 64.15 dB at tt (slow and fast not run whole) | extracted core, other blocks schematic |
-| image_rejection_stretch | at least 45 dB, stretch | 64.15 dB at tt | extracted core, other blocks schematic |
-| image_rejection_pretrim | printed | 64.15 to 98.80 dB at tt | extracted core, other blocks schematic |
+| image_rejection | at least 35 dB | 59.00 dB (slow, seed 3) | extracted core, other blocks schematic |
+| image_rejection_stretch | at least 45 dB, stretch | 59.00 dB (slow, seed 3) | extracted core, other blocks schematic |
+| image_rejection_pretrim | printed | 61.97 to 98.80 dB | extracted core, other blocks schematic |
 | pins_image (own) | at least 50 dB | 58.07 dB, code 8, no mismatch | extracted core, other blocks schematic |
 | pins_lag (own) | at most 2.5 % | 2.04 % (Q at tt) | extracted core, other blocks schematic |
 | alias_suppression | at least 30 dB | 37.53 dB | extracted core, other blocks schematic |
@@ -104,8 +106,8 @@ picture above is still that of the first opamp (commit 382b027) and was not draw
 | integrator_phase_margin | at least 55 deg | 63.03 deg | extracted core, other blocks schematic |
 | cmfb_phase_margin | at least 55 deg | 71.97 deg | schematic, no part of the core |
 | gm_phase_margin | at least 55 deg | 64.74 deg | schematic, no part of the core |
-| model_gain | at most 0.5 dB | 0.198 dB (tt and fast) | model, parameters from block runs |
-| model_sndr | at least 60 dB, stretch | 74.03 dB (tt and fast) | model, parameters from block runs |
+| model_gain | at most 0.5 dB | 0.259 dB (slow) | model, parameters from block runs |
+| model_sndr | at least 60 dB, stretch | 74.03 dB | model, parameters from block runs |
 | logic_bench | at most 0 | 0 | logic in Icarus |
 | logic_reset | at most 0 | 0 | logic in Icarus |
 | logic_slack_slow | at least 0 ns | 0.182 ns | routed logic, OpenROAD |
@@ -120,8 +122,11 @@ part is about 2 % of the window step on Q and 0.2 % on I (`pins_lag`), and the r
 image rejection at the outputs at code 8 is 58.07, 60.12 and 59.78 dB at tt, slow and fast
 (`pins_image`), against 44.1 to 44.6 dB with the first opamp. Sample within 0.5 ns of the
 boundary: 1 ns after it the figure is 46.8 to 49.6 dB (`image_running_db_1ns`). The
-production trim at the outputs was not run again on this opamp and stays listed as
-`running_image` in `signoff/pending` (design notes, production trim).
+production trim, read at the outputs with rotation running (`make production`, extracted
+core), takes a planted Q-phase change of +100 ps from 40.28 to 58.65 dB (code 5) and one of
+-100 ps from 44.28 to 69.03 dB (code 10) at tt, and leaves the first two mismatch seeds at
+slow at 62.88 dB (code 7, from 55.11) and 62.83 dB (code 8 kept) (design notes, production
+trim).
 
 The benches `im3`, `cmfb_loop` and `gm_loop` hold no part of the drawn core. The
 `integrator_loop` bench probes each integrator inside the drawn core, held in phase 0 and
@@ -247,10 +252,12 @@ logic bench and the reset test in Icarus, `make model CORNER=tt` runs the model 
 transistors (about 2 CPU minutes at tt), and `make flow` takes `phasegen` through the OpenROAD
 flow (60 s of wall time with 2 threads in the CI run). `make plots` redraws the pictures in
 `doc/` and `make datasheet RUN="..."` rewrites the datasheet's table of figures, both from
-the last whole sign-off runs. Three checks run outside CI and are recorded in the design notes:
+the last whole sign-off runs. These checks run outside CI and are recorded in the design notes:
 `make running CORNER=tt` runs the long running record (about 90 CPU minutes),
 `make production` runs the production trim on the transistors with a planted Q-phase change
-of each sign (about 75 CPU minutes a sign, three ngspice runs at once), and `make qphase`
+of each sign (72 to 82 CPU minutes a sign in the last run, three ngspice runs at once),
+`make production-slow` runs it at slow on the first two mismatch seeds (58 to 72 CPU
+minutes a seed), and `make qphase`
 runs the held trim test with the same changes (six runs, about 50 minutes on four cores).
 `make crossings` runs the block benches and `alias` at six crossings of the specified
 ranges, one after another (about 50 CPU minutes). Python 3 with numpy, pytest, gdstk and
