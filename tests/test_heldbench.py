@@ -100,7 +100,8 @@ def test_bench_file_inlines_the_phase_generator():
     text = imagetrim.bench_file("drive.inc")
     assert "$ROOT" not in text
     assert "d_cosim" in text
-    assert os.path.join(imagetrim.ROOT, "build", "cosim", "phasegen.vvp") in text
+    assert 'sim_args=["./phasegen.vvp"]' in text
+    assert os.path.join(imagetrim.ROOT, "build", "cosim") not in text
 
 
 def test_ngspice_run_fails_without_the_logic(tmp_path):

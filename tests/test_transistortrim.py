@@ -71,7 +71,7 @@ def test_deck_runs_one_transient_with_rotation_and_the_code():
     assert "Vrot_en rot_en 0 {vdd}" in deck
     assert "Vrot_en rot_en 0 0" not in deck
     assert ".ic v(xdut.sip)={vdd/3}" in deck
-    assert f"sim_args=[\"{ROOT}/build/cosim/phasegen.vvp\"]" in deck
+    assert 'sim_args=["./phasegen.vvp"]' in deck
     assert "$ROOT" not in deck
     assert f"wrdata code05.dat {heldbench.SAVED}" in deck
     stop = float(re.search(r"^tran 0\.25n (\S+)$", deck, re.MULTILINE).group(1))

@@ -16,6 +16,10 @@ from putsinc.ringmodel import FIXED_CODE
 from putsinc.trim import pick_code
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+IMAGE = "build/cosim/phasegen.vvp"
+IMAGE_LINK = "phasegen.vvp"
+# d_cosim's words when it cannot load its image
+LOAD_FAILURES = ("Unable to open input file", "mismatched XSPICE/co-simulator")
 TESTER_VDD = 1.2
 TESTER_TEMP = 27.0
 PHASES_DEG = (0, 90, 180, 270)
@@ -62,7 +66,11 @@ def weight_sources():
 
 
 def bench_file(name):
-    """Text of a shared bench file with the project root filled in and its own includes inlined"""
+    """Text of a shared bench file with the project root filled in and its own includes inlined
+
+    ngspice lowercases the deck, the d_cosim image's path with it, so the image is named
+    by its link in the run folder (link_image), as signoff names it in plain decks.
+    """
     with open(os.path.join(ROOT, "benches", name)) as handle:
         text = handle.read()
     lines = []
@@ -70,9 +78,22 @@ def bench_file(name):
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("$ROOT/benches/"):
             lines.append(bench_file(words[1][len("$ROOT/benches/"):]))
+        elif "sim_args" in line:
+            if f'"$ROOT/{IMAGE}"' not in line:
+                raise ValueError(f"benches/{name} names a d_cosim image other than $ROOT/{IMAGE}")
+            lines.append(line.replace(f'"$ROOT/{IMAGE}"', f'"./{IMAGE_LINK}"'))
         else:
             lines.append(line.replace("$ROOT", ROOT))
     return "\n".join(lines) + "\n"
+
+
+def link_image(folder, image=None):
+    """Link the phase generator's image into a run folder under the name that the decks use"""
+    target = os.path.abspath(image or os.path.join(ROOT, IMAGE))
+    link = os.path.join(folder, IMAGE_LINK)
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(target, link)
 
 
 def deck_text(header, netlist):
@@ -106,22 +127,49 @@ Rifn ifn_src ifn 50
 """
 
 
+def check_images(deck, folder):
+    """Fail unless every d_cosim image of the deck opens from the run folder as ngspice names it"""
+    with open(os.path.join(folder, deck)) as handle:
+        images = re.findall(r'sim_args\s*=\s*\[\s*"([^"]+)"', handle.read())
+    for image in images:
+        if image != image.lower():
+            raise RuntimeError(f"the d_cosim image {image} of {deck} has capitals, which ngspice lowercases")
+        if not os.path.isfile(os.path.join(folder, image)):
+            target = os.path.realpath(os.path.join(folder, image))
+            raise RuntimeError(f"the d_cosim image {image} of {deck} is missing ({target})")
+
+
+def watch_ngspice(deck, folder, label):
+    """Run ngspice on the deck in the run folder and copy its output to the log
+
+    ngspice can wait with no end once d_cosim has failed to load its image, so the run is
+    killed at the first line that reports it. Returns the exit code, the output and the log's path.
+    """
+    log_path = os.path.join(folder, f"{label}.log")
+    lines = []
+    failure = None
+    with open(log_path, "w") as log, subprocess.Popen(
+            ["ngspice", "-b", deck], cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT, text=True, errors="replace") as process:
+        for line in process.stdout:
+            log.write(line)
+            lines.append(line)
+            failure = next((words for words in LOAD_FAILURES if words in line), None)
+            if failure:
+                process.kill()
+                break
+    if failure:
+        raise RuntimeError(f"d_cosim could not load its image ('{line.strip()}'), ngspice stopped, see {log_path}")
+    return process.returncode, "".join(lines), log_path
+
+
 def run_ngspice(deck, folder, label):
     """One ngspice process; fail on an error in its log, else return the log"""
+    check_images(deck, folder)
+    returncode, text, log_path = watch_ngspice(deck, folder, label)
+    if returncode != 0:
+        raise RuntimeError(f"ngspice exited with {returncode}, see {log_path}")
 
-    # check the co-simulation images first, because ngspice can hang on a missing one
-    with open(os.path.join(folder, deck)) as handle:
-        for image in re.findall(r'sim_args\s*=\s*\[\s*"([^"]+)"', handle.read()):
-            if not os.path.isfile(os.path.join(folder, image)):
-                raise RuntimeError(f"the d_cosim image {image} of {deck} is missing")
-
-    log_path = os.path.join(folder, f"{label}.log")
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    with open(log_path) as log:
-        text = log.read()
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {result.returncode}, see {log_path}")
     # a singular matrix that gmin stepping recovers is only a warning
     bad_words = ("Error", "error:", "aborted", "Timestep too small", "is not available",
                  "Unable to open", "mismatched XSPICE/co-simulator")
@@ -190,6 +238,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     base_deck = deck_text(header, netlist)
+    link_image(folder)
 
     # choose the code as a tester would
     tester = measure(folder, base_deck, TESTER_VDD, TESTER_TEMP, FIXED_CODE, "tester")

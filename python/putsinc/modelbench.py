@@ -432,6 +432,7 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     temperature = float(os.environ["SIGNOFF_TEMP"])
+    imagetrim.link_image(folder)
 
     # block runs
     log("transconductor two-tone run")

@@ -148,6 +148,7 @@ class TransistorReader:
         self.stretch = imagetrim.q_stretch() if stretch is None else float(stretch)
         self.segments = tuple(segments)
         os.makedirs(self.folder, exist_ok=True)
+        imagetrim.link_image(self.folder)
         self.pool = concurrent.futures.ThreadPoolExecutor(max_workers=processes)
         self.runs = {}
         self.lock = threading.Lock()
