@@ -553,7 +553,7 @@ logic output carries 100 ps of clock-to-output delay in a ``d_buffer`` and leave
 clock is placed so that the phase edges cross half supply where the source edges did. The
 benches ``rotswitch``, ``trimslice`` and ``coreslice`` hold static gates and have no logic.
 
-Three failures came with the co-simulation:
+Four failures came with the co-simulation:
 
 * Icarus starts once in an ngspice process. A second analysis in the same process (an
   ``op`` before the ``tran``, or a second ``tran`` after ``reset``) hung or failed in the
@@ -571,6 +571,15 @@ Three failures came with the co-simulation:
   float at the operating point. ``benches/settled.inc`` now gives their plates the
   settled levels (top at vcmo, bottom at vgnd) with ``.ic``, and the same deck converges at
   slow. ``imagetrim``, ``alias`` and the production trim use the same file.
+* ngspice lowercases the deck, and with it the path in ``sim_args``. The decks of
+  ``imagetrim``, ``model`` and the production trim named the image by its absolute path, so in
+  a clone under a folder with capitals d_cosim reported "Unable to open input file". One run
+  failed, and in another ngspice waited at 1 % CPU. signoff names the image of a plain deck by
+  a link in the run folder (``./cosim667`` in one run). ``imagetrim.bench_file`` now names it
+  ``./phasegen.vvp`` in the same way, and ``imagetrim.link_image`` places that link in each
+  run folder. ``imagetrim.run_ngspice`` refuses an image name with capitals before it starts
+  ngspice, and kills ngspice at the first line in which d_cosim reports that it cannot load
+  its image.
 
 The logic bench (``tb/phasegen_tb.sv``, ``make logic``) checks phase order, one-hot at every
 clock, 32 taps a window, the rotation order I+, Q-, I-, Q+, the position of ``sync``, the
