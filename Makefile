@@ -12,7 +12,7 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: venv core cosim flow logic model test sampler signoff tables bench qphase production production-slow running crossings gds layout plots datasheet clean
+.PHONY: venv core opamp cosim flow logic model test sampler signoff tables bench qphase production production-slow running crossings gds layout plots datasheet clean
 
 venv: $(VENV)/done
 
@@ -64,18 +64,21 @@ signoff: cosim core
 tables: venv
 	$(PYTHON) -m putsinc.gmid
 
-# drawn core: kit PCells through KLayout, placement and routing in gdstk, then
-# Magic's extraction with each transistor's fingers merged back into one device
+# drawn core and opamp: kit PCells through KLayout, placement and routing in gdstk,
+# then Magic's extraction with each transistor's fingers merged back into one device
 KLAYOUT_PATH ?= $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 gds: venv
 	mkdir -p build/layout
 	klayout -zz -r layout/pcells.py -rd out=build/layout/pcells.gds
 	$(PYTHON) layout/core.py build/layout/pcells.gds build/layout
+	klayout -zz -r layout/opamp_pcells.py -rd out=build/layout/opamp_pcells.gds
+	$(PYTHON) layout/opamp.py build/layout/opamp_pcells.gds build/layout spice/opamp.spice
 
 layout: gds
-	signoff extract layout/magic.toml core
+	signoff extract layout/magic.toml core opamp
 	$(PYTHON) -m putsinc.fingers build/extracted/core.spice build/layout/core.spice
+	$(PYTHON) -m putsinc.fingers build/extracted/opamp.spice build/layout/opamp.spice
 
 # the extracted core that every bench simulates, drawn when it is missing or older than its sources
 core: build/layout/core.spice
@@ -84,11 +87,19 @@ build/layout/core.spice: layout/pcells.py layout/cells.py layout/core.py layout/
 		python/putsinc/fingers.py
 	$(MAKE) layout
 
-# datasheet pictures of the drawn core and of the last signoff run; VALUES may list
+# the extracted opamp, drawn the same way
+opamp: build/layout/opamp.spice
+
+build/layout/opamp.spice: layout/opamp_pcells.py layout/opamp.py layout/magic.toml spice/opamp.spice \
+		python/putsinc/fingers.py
+	$(MAKE) layout
+
+# datasheet pictures of the drawn core and opamp and of the last signoff run; VALUES may list
 # more values.csv files, such as a bench run again with signoff sim
 VALUES ?= build/signoff/putsinc/spec/values.csv
 plots: venv
 	klayout -zz -r layout/plot.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png
+	klayout -zz -r layout/plot.py -rd gds=build/layout/opamp.gds -rd png=doc/opamp_layout.png
 	$(PYTHON) -m putsinc.plots $(subst $(space),$(comma),$(strip $(VALUES))) doc build/layout/core.spice
 
 # datasheet table of figures from the last whole signoff runs

@@ -138,7 +138,8 @@ signoff/core.toml` holds the drawn core alone (Layout, below).
 
 ![Drawn core](doc/core_layout.png)
 
-`core` holds every matching-critical device and is the only drawn block. `make layout`
+`core` holds every matching-critical device of the sampler, and the integrator opamp is
+drawn on its own (below). `make layout`
 makes its devices with the kit's KLayout PCells (`layout/pcells.py`), draws the steering
 switch and the rotation gate (`layout/cells.py`), places and routes the core in gdstk
 (`layout/core.py`), and writes `build/layout/core.gds`. The core is 750.9 by 340.4 um. The
@@ -170,6 +171,42 @@ which drives the core's gates directly. Its whole run of this commit ends in `SI
 
 The planted layout fault `cf_row_to_q` enters the top I+ row of the array as Q+, and LVS
 catches it.
+
+### Opamp
+
+![Drawn opamp](doc/opamp_layout.png)
+
+`layout/opamp_pcells.py` makes one finger of every transistor size, the resistor, the
+capacitor and the tie strips with the kit's PCells, and `layout/opamp.py` places and wires
+them in gdstk into `build/layout/opamp.gds`, 124.1 by 109.7 um. Both read the sizes from the
+table `DEVICES` at the top of `layout/opamp.py`, and the placement is computed from it, so a
+new finger count or width is an edit of one line there and in `spice/opamp.spice`. The
+script stops when the two disagree.
+
+The bias devices stand in a column on the left. The middle column holds, from the top, the
+tail, the input pair, the two rows of the PMOS mirror, the NMOS cascodes and the folding
+sinks. The input pair is interdigitated as AABBBBAAAABBBBAA with a dummy finger at each end,
+whose gate, source and drain are on `tail`, in a well of its own tied to `tail`. The folding
+sinks, the mirror halves and the cascodes are interdigitated in ABBA order. The second stage
+stands in the right column level with the mirror output, so that `o1` runs 3.6 um across
+between the two columns, with the nulling resistor below `M7` and the Miller capacitor
+above it. Every transistor row has its own substrate or well tie strip.
+
+Each row brings its nets out on Metal2 to vertical Metal3 spines beside its column, and
+Metal4 lanes join the spines of nets shared by two columns. The supplies are Metal3 rails
+at the top (`vdd`) and the bottom (`vss`), and the ports `inm`, `inp`, `ib` and `out` are
+labelled on their spines. `signoff/opamp.toml` holds the DRC, the LVS and the extracted
+netlist with its fingers merged (`build/layout/opamp.spice`). Its benches and rows are not
+written yet, so its run ends in `SIGNOFF OPEN` on the pending row `opamp:spec`.
+
+| Check | Figure | Result |
+|---|---|---|
+| drc | violations in the kit's KLayout deck | 0 |
+| lvs | devices and ports matched | 25 and 6 |
+| pex | opamp.wiring_fF | 514.9 |
+
+Magic extracts the body of the rppd resistor as a node of its own with about 1 fF to `vss`,
+and writes it with a 1e15 ohm resistor to ground (`Rfloat0`).
 
 ## Q-gain trim
 
@@ -243,7 +280,7 @@ the environment `build/venv` from `requirements.txt` with the machine's own `/us
 (`make SYSTEM_PYTHON=...` names another), and puts its `bin` first on the PATH of every
 command that make runs. `make sampler` and the other bench targets also compile the phase
 generator for d_cosim and draw and extract the core when it is missing or older than its
-sources. `make layout` draws and extracts the core again on request. On Debian the
+sources. `make layout` draws and extracts the core and the opamp again on request. On Debian the
 environment needs the package python3-venv.
 
 Other targets: `make bench BENCH=im3 CORNER=slow` runs one bench at one corner, `make signoff`
@@ -270,7 +307,7 @@ the IHP SG13G2 kit under `PDK_ROOT` are needed.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file, `sampler.spice`, and the writer of `core.spice` |
-| layout/ | the drawing of `core`: kit PCells, transistor cells, placement and routing, picture |
+| layout/ | the drawing of `core` and `opamp`: kit PCells, transistor cells, placement and routing, picture |
 | rtl/ | the phase generator |
 | model/ | the real-number model and its Icarus testbench |
 | tb/ | the logic bench, the reset test and the trim reader around the model |
@@ -278,5 +315,5 @@ the IHP SG13G2 kit under `PDK_ROOT` are needed.
 | benches/ | ngspice testbenches, their post scripts and the shared drive files |
 | python/putsinc/ | reference response, ring model, gm/ID tables, measurements, trim, production trim, model bench, noise estimate, plots |
 | tests/ | tests of every measurement, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| signoff/ | the sign-off configurations of the sampler and the drawn core, the locked limits copy and the pending list |
+| signoff/ | the sign-off configurations of the sampler, the drawn core and the drawn opamp, the locked limits copy and the pending list |
 | doc/ | datasheet, design review, design notes and plots |
