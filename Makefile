@@ -12,7 +12,7 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: venv core opamp cosim flow logic model test sampler signoff tables bench qphase production production-slow running crossings gds layout plots datasheet clean
+.PHONY: venv core opamp cosim flow logic model test sampler signoff tables bench qphase production production-slow running crossings sampler-crossings gds layout plots datasheet clean
 
 venv: $(VENV)/done
 
@@ -42,22 +42,22 @@ logic: venv
 	$(PYTHON) tb/run.py
 
 # real-number model against the transistors at one corner: make model CORNER=slow
-model: cosim core
+model: cosim core opamp
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # whole sampler at the typical corner, with the environment, the phase generator and the
 # drawn core made first where they are missing
-sampler: cosim core
+sampler: cosim core opamp
 	signoff sim $(CONFIG) sampler --corner tt
 
 # one bench at one corner: make bench BENCH=im3 CORNER=slow
 BENCH ?= sampler
 CORNER ?= tt
-bench: cosim core
+bench: cosim core opamp
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # whole sign-off run
-signoff: cosim core
+signoff: cosim core opamp
 	signoff run $(CONFIG)
 
 # gm/ID tables, committed as generated files
@@ -78,7 +78,7 @@ gds: venv
 layout: gds
 	signoff extract layout/magic.toml core opamp
 	$(PYTHON) -m putsinc.fingers build/extracted/core.spice build/layout/core.spice
-	$(PYTHON) -m putsinc.fingers build/extracted/opamp.spice build/layout/opamp.spice
+	$(PYTHON) -m putsinc.fingers build/extracted/opamp.spice build/layout/opamp.spice spice/opamp.spice
 
 # the extracted core that every bench simulates, drawn when it is missing or older than its sources
 core: build/layout/core.spice
@@ -113,12 +113,12 @@ clean:
 	rm -rf build
 
 # trim test with a planted Q-phase lengthening of each sign, about two CPU hours
-qphase: cosim core
+qphase: cosim core opamp
 	$(PYTHON) benches/qphase.py
 
 # production trim on the transistors with a planted Q-phase change of each sign, 72 to
 # 82 CPU minutes a sign in the last run, with at most three ngspice runs at once
-production: cosim core
+production: cosim core opamp
 	signoff sim benches/production.toml production --corner tt --samples 0 --at=q_stretch=1e-10 \
 		--out build/production/plus
 	signoff sim benches/production.toml production --corner tt --samples 0 --at=q_stretch=-1e-10 \
@@ -127,18 +127,27 @@ production: cosim core
 
 # the same procedure at slow on the first two mismatch seeds, with no planted change,
 # six ngspice runs at once
-production-slow: cosim core
+production-slow: cosim core opamp
 	signoff sim benches/production.toml production --corner slow --samples 2 -j 2 \
 		--out build/production/slow
 
 # 100 windows of the running sampler from a settled start, about an hour of CPU
-running: cosim core
+running: cosim core opamp
 	signoff sim benches/running.toml running --corner $(CORNER) --out build/running_$(CORNER)
+
+# sampler at the eight crossings of process, supply and temperature and at slow_hot (wcs
+# passives), for start-up, lag and running image, outside CI; about 30 CPU minutes each
+SAMPLER_CROSSINGS = slow_hot ss_cold ss_low_hot ss_high_cold ss_high_hot ff_low_cold ff_low_hot \
+	ff_high_cold ff_high_hot
+JOBS ?= 2
+sampler-crossings: cosim core opamp
+	printf '%s\n' $(SAMPLER_CROSSINGS) | xargs -P $(JOBS) -I CORNER \
+		signoff sim benches/crossings.toml sampler --corner CORNER -j 1 --out build/crossings/sampler_CORNER
 
 # block benches and alias at the crossings of the operating ranges, outside CI
 CROSSINGS = ss_cold ff_hot_low ss_bcs_low ss_bcs_high ff_wcs_low ff_wcs_high
 CROSSING_BENCHES = im3 gm_loop phdrv trimslice integrator_loop cmfb_loop rotswitch noise alias
-crossings: cosim core
+crossings: cosim core opamp
 	status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		signoff sim benches/crossings.toml $$bench --corner $$corner -j 1 \
 			--out build/crossings/$${bench}_$$corner || status=1; \

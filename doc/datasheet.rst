@@ -32,8 +32,9 @@ Block diagram
 
 Every analog block is a hand-written SPICE subcircuit under ``spice/``, and
 ``spice/sampler.spice`` connects them. ``phasegen`` is synthesisable SystemVerilog
-(``rtl/phasegen.sv``). The core holds every matching-critical device and is drawn
-(``layout/``). The other blocks are placed by the integrator as schematics.
+(``rtl/phasegen.sv``). The core, which holds every matching-critical device, and the
+integrator opamp are drawn (``layout/``), and every bench simulates their extractions. The
+other blocks are not drawn yet and are simulated as schematics.
 
 Pins
 ----
@@ -146,7 +147,10 @@ switches make 0.3 ns after it, and the next window's first charge goes into I, s
 running image rejection at the outputs falls from 58.1 dB at the boundary to 52.6 dB at
 0.5 ns and 46.9 dB at 1 ns (tt, ``sampler`` figures ``image_running_db_0p5ns`` and
 ``image_running_db_1ns``), against the 50 dB of ``pins_image``. The outputs settle
-within 2.1 us of the supply ramp at every corner (``startup``).
+within 4.0 us of the supply ramp over the whole operating range: 3961 ns at ss, 1.08 V and
+85 C with wcs passives, the slowest of the eight crossings of process, supply and
+temperature and of that one (design notes, sampler at the crossings), and 2.1 us or less
+at the three corners of the table below.
 
 The low IF is read as Z = I - jQ, with I = oip - oin and Q = oqp - oqn. A tone at
 50 MHz + 87.5 kHz appears at +87.5 kHz on Z, its image at 50 MHz - 87.5 kHz at
@@ -380,10 +384,17 @@ core, and the points from the transistors.
 
    The drawn core, 750.9 by 340.4 um.
 
+.. figure:: opamp_layout.png
+
+   The drawn integrator opamp, 120.2 by 120.9 um. The bias devices stand on the left, the
+   tail, input pair, mirror, cascodes and folding sinks in the middle, and the second
+   stage with the Miller capacitor above it and the nulling resistor below it on the right.
+
 Rerunning the figures
 ---------------------
 
-``make layout`` draws and extracts the core, ``signoff run signoff/putsinc.toml`` and
-``signoff run signoff/core.toml`` run every bench at every corner, ``make plots`` draws the
+``make layout`` draws and extracts the core and the opamp, ``signoff run
+signoff/putsinc.toml``, ``signoff run signoff/core.toml`` and ``signoff run
+signoff/opamp.toml`` run every bench at every corner, ``make plots`` draws the
 plots from those runs and ``make datasheet`` writes the table above. ``make bench
 BENCH=NAME CORNER=slow`` runs one bench at one corner.

@@ -1806,3 +1806,400 @@ and one of ``alias`` took 247 to 305 s.
      - 37.4
      - at least 30
      - yes
+
+Speed at the slow-hot crossing
+------------------------------
+
+At ss, 1.08 V and 85 C with wcs passives (``slow_hot`` in ``benches/crossings.toml``), a
+crossing that no CI corner holds, the ``sampler`` bench on the extracted core of commit
+e7fc5a3 read ``lag_q_pct`` 2.80 % against the 2.5 % of ``pins_lag``. That run was made in the
+design review of the faster opamp, and its opamp is the one of commit 534c0e3. The loop was
+then at 155.8 MHz with 72.5 degrees there (``integrator_loop``), so the margin could be traded
+for speed, but the cold corners set the margin, because the pair runs near weak inversion
+and its gm at a fixed current falls with temperature.
+
+The crossover does not predict the lag. Because the nulling resistor's zero sits near the
+crossover, a larger Rz moves the crossover up with no change in the loop gain below it. The
+lag is the summing node's voltage while the Q window's current still flows at the boundary,
+so it follows the impedance of the summing node with the loop closed. The ``opamp_speed``
+bench of ``signoff/opamp.toml`` gives that impedance at 50 MHz (``zsum_50mhz_ohm``) for one
+opamp with kit CF, the drawn core's summing-node and output loads and the next stage. Over
+four opamps the ``sampler`` bench at ``slow_hot`` read 0.039 to 0.041 % of lag per ohm:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Opamp
+     - ``zsum_50mhz_ohm`` at slow_hot
+     - ``lag_q_pct`` at slow_hot
+   * - commit 534c0e3
+     - 71.2
+     - 2.80 (design review's run, commit e7fc5a3)
+   * - second stage 72/0.13 um
+     - 63.1
+     - 2.53
+   * - and tail 20 units
+     - 52.4
+     - 2.13
+   * - and output sink 25 units (0.8 mA)
+     - 47.6
+     - 1.95
+
+The row ``integrator_speed`` of ``signoff/opamp.toml`` holds this impedance to 60 ohm at
+tt, slow, fast and ``slow_hot``, which is 2.4 % of lag at that rate. Each attempt below is
+one change to the opamp of commit 534c0e3, run with ``signoff sim benches/crossings.toml
+integrator_loop --corner NAME`` (schematic opamp, extracted core) at four corners and with
+``signoff sim signoff/opamp.toml opamp_speed --corner slow_hot --schematic``. The loop
+columns give crossover (MHz) and margin (degrees), the lag column the ``sampler`` bench at
+``slow_hot`` where it was run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - slow_hot
+     - slow
+     - tt
+     - fast
+     - Z (ohm)
+     - lag (%)
+   * - none
+     - 155.8, 72.5
+     - 252, 63.0
+     - 196, 66.7
+     - 170, 63.6
+     - 71.2
+     - 2.80
+   * - Cc 0.6 pF
+     - 172.4, 60.8
+     - 259, 54.5
+     - 213, 55.0
+     - 192, 51.0
+     - 60.9
+     -
+   * - tail 24 units, pair 144 um, sinks 17 units, second stage 1.25 times (0.8 mA)
+     - 267, 46.0
+     - 396, 27.1
+     - 322, 38.1
+     - 270, 44.0
+     - 43.2
+     -
+   * - tail 20 units, pair 120 um, sinks 15 units, second stage 1.25 times
+     - 225, 59.2
+     - 351, 40.6
+     - 277, 51.4
+     - 230, 54.9
+     - 50.4
+     -
+   * - cascode branches at 100 uA
+     - 162.8, 72.6
+     - 264, 61.9
+     - 204, 66.6
+     - 175, 64.0
+     - 70.4
+     -
+   * - second stage 1.25 times
+     - 171.4, 74.1
+     - 284, 59.4
+     - 215, 67.4
+     - 182, 66.4
+     - 60.7
+     -
+   * - second stage 1.5 times, Rz 0.9 kohm
+     - 128, 74.9
+     - 184, 75.9
+     - 161, 71.0
+     - 152, 65.1
+     - 59.7
+     -
+   * - second stage 72/0.13 um
+     - 165.8, 78.0
+     - 274, 68.7
+     - 210, 72.4
+     - 180, 69.1
+     - 63.1
+     - 2.53
+   * - 72/0.13 um, tail 20 units
+     - 216, 66.3
+     - 347, 51.8
+     - 269, 59.5
+     - 226, 59.8
+     - 52.4
+     - 2.13
+   * - 72/0.13 um, Cc 0.6 pF
+     - 185, 66.4
+     - 285, 60.0
+     - 231, 60.7
+     - 206, 56.6
+     - 53.2
+     -
+   * - 72/0.13 um, tail 20 units, sink 25 units
+     - 232, 67.4
+     - 374, 50.7
+     - 289, 60.2
+     - 240, 62.1
+     - 47.6
+     - 1.95
+   * - the same, Rz 4.5 um long (built)
+     - 187, 72.0
+     - 297, 64.2
+     - 236, 66.3
+     - 208, 62.8
+     - 49.7
+     - see below
+   * - the same, Cc 0.95 pF, Rz 5 um
+     - 198, 76.9
+     - 334, 61.6
+     - 251, 70.2
+     - 208, 70.4
+     - 53.6
+     -
+   * - 72/0.13 um, Cc 0.6 pF, sink 25 units
+     - 194, 69.1
+     - 303, 61.2
+     - 243, 63.2
+     - 216, 59.8
+     - 48.4
+     -
+   * - 120/0.18 um at 0.8 mA, tail 20 units, Rz 4 um
+     - 168, 66.5
+     - 257, 60.8
+     - 210, 60.8
+     - 190, 56.4
+     - 53.9
+     -
+   * - 72/0.13 um, Cc 0.73 pF, Rz 4.5 um
+     - 156, 69.0
+     - 229, 68.2
+     - 195, 64.4
+     - 181, 58.7
+     - 58.8
+     -
+   * - 72/0.13 um, tail 20 units, sink 25 units, Rz 6.5 um
+     - 284, 57.1
+     - 438, 36.4
+     - 347, 49.4
+     - 282, 57.0
+     - 45.5
+     -
+   * - 72/0.13 um, tail 20 units, sink 25 units, Cc 0.95 pF
+     - 226, 72.7
+     - 375, 53.2
+     - 283, 65.2
+     - 228, 69.0
+     - 52.2
+     -
+   * - 72/0.13 um, Cc 0.6 pF, sink 25 units, Rz 5 um
+     - 181, 69.2
+     - 274, 64.9
+     - 226, 63.8
+     - 206, 59.1
+     - 49.1
+     -
+   * - 72/0.13 um, Cc 0.6 pF, Rz 5 um
+     - 174, 66.0
+     - 260, 62.8
+     - 217, 60.8
+     - 198, 55.7
+     - 54.1
+     -
+   * - 72/0.13 um, Cc 0.6 pF, sink 30 units (0.96 mA), Rz 4.5 um
+     - 173, 71.0
+     - 256, 69.1
+     - 217, 66.1
+     - 202, 60.7
+     - 46.7
+     -
+   * - 72/0.13 um, tail 20 units, sink 25 units, Cc 0.73 pF, Rz 4.5 um
+     - 194, 68.2
+     - 301, 61.3
+     - 243, 62.4
+     - 217, 58.6
+     - 46.9
+     -
+   * - the same, Cc 0.67 pF
+     - 202, 64.1
+     - 306, 58.0
+     - 252, 58.3
+     - 227, 54.2
+     - 43.9
+     -
+   * - the same, Cc 0.73 pF, Rz 4 um
+     - 179, 67.8
+     - 267, 64.9
+     - 224, 62.6
+     - 206, 57.5
+     - 47.8
+     -
+   * - 72/0.13 um, Cc 0.6 pF, sink 25 units, Rz 6 um
+     - 211, 68.0
+     - 334, 56.3
+     - 263, 61.6
+     - 227, 59.9
+     - 47.6
+     -
+   * - 120/0.18 um at 0.8 mA, tail 20 units, Rz 3.5 um
+     - 155, 65.5
+     - 227, 63.9
+     - 194, 60.5
+     - 181, 55.0
+     - 55.1
+     -
+
+The built opamp has a tail of 20 units (200 uA), a pair of 120/0.5 um, folding sinks of 15
+units, a second stage of 72/0.13 um at 0.8 mA and Rz of 4.5 um (about 1.3 kohm). The 0.13
+um second stage gave the margin that the faster first stage needs: at 0.18 um and the same
+currents the fast corner kept only 56.4 degrees before drawing. The design therefore rests
+on the kit's minimum length for that device, whose model has a third of the 0.18 um
+device's gate capacitance per area (Opamp, above). Raising only the tail or lowering only Cc
+cost the cold corners their margin, and a faster cascode branch changed little, so the fold
+node is not what limits the loop.
+
+Drawn opamp
+-----------
+
+``layout/opamp.py`` draws the opamp of the section above, 120.2 by 120.9 um (README,
+Layout). ``signoff run signoff/opamp.toml`` finds no DRC error, LVS matches 25 devices and
+6 ports (the pair's two dummies are shorted and dropped) and the extraction holds 559.8 fF
+of wiring. ``python -m putsinc.wiring build/layout/opamp.spice`` sums 22.3 fF on ``o1``,
+45.5 fF on ``out``, 17.2 fF on ``inm``, 17.7 fF on ``inp``, 88.8 fF on ``tail`` and 59.1 fF
+on each fold node.
+
+* With the extraction in ``signoff/putsinc.toml`` the ``integrator_loop`` bench failed at
+  every corner: "no such device or model name n.xop0.xmpt.nsg13_lv_pmos", because Magic
+  names the merged transistors X0, X1 and so on, and the bench reads the tail's Vdsat.
+  ``python -m putsinc.fingers`` now takes the schematic as a third argument and gives each
+  merged transistor the name of the one schematic device with the same model, nodes,
+  width, length and finger count. 23 of the 24 take a name, and the shorted dummy keeps
+  Magic's.
+
+The drawn opamp costs the integrator loop 1.5 to 2.2 degrees of margin and moves its
+crossover up by 2.7 to 3.0 %. The summing node's impedance falls by 1.7 to 2.4 %, which was not
+traced to one node. These figures come
+from ``signoff sim benches/crossings.toml integrator_loop --corner NAME`` and ``signoff sim
+signoff/opamp.toml opamp_speed --corner NAME`` with and without ``--schematic`` (extracted
+core in both).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Opamp
+     - tt
+     - slow
+     - fast
+     - slow_hot
+   * - ``integrator_loop`` crossover (MHz), margin (deg)
+     - schematic
+     - 236, 66.3
+     - 297, 64.2
+     - 208, 62.8
+     - 187, 72.0
+   * -
+     - extracted
+     - 243, 64.4
+     - 306, 62.0
+     - 214, 61.2
+     - 192, 70.1
+   * - ``opamp_speed.zsum_50mhz_ohm``
+     - schematic
+     - 38.4
+     - 33.8
+     - 41.2
+     - 49.7
+   * -
+     - extracted
+     - 37.5
+     - 33.0
+     - 40.2
+     - 48.9
+
+Sampler at the crossings
+------------------------
+
+With the drawn opamp and the drawn core, the ``sampler`` bench ran once at the eight
+crossings of process (ss, ff), supply (1.08, 1.32 V) and temperature (-40, 85 C) with
+typical passives, and at ``slow_hot`` (ss, 1.08 V, 85 C with wcs passives), with ``signoff
+sim benches/crossings.toml sampler --corner NAME`` on the netlists of this change
+(``make sampler-crossings`` repeats the set). Every crossing meets ``pins_lag``
+(2.5 %), ``pins_image`` (50 dB) and the 4 us asked of start-up:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, supply, temperature
+     - ``startup_ns``
+     - ``lag_q_pct``
+     - ``lag_i_pct``
+     - ``image_running_db``
+     - ``gain_db``
+   * - ss_cold
+     - ss, 1.08 V, -40 C
+     - 1801
+     - 1.29
+     - 0.05
+     - 57.04
+     - 14.30
+   * - ss_low_hot
+     - ss, 1.08 V, 85 C
+     - 3831
+     - 1.86
+     - 0.16
+     - 58.30
+     - 13.82
+   * - ss_high_cold
+     - ss, 1.32 V, -40 C
+     - 1251
+     - 1.16
+     - 0.06
+     - 54.23
+     - 14.37
+   * - ss_high_hot
+     - ss, 1.32 V, 85 C
+     - 1921
+     - 1.71
+     - 0.10
+     - 58.18
+     - 13.97
+   * - ff_low_cold
+     - ff, 1.08 V, -40 C
+     - 1161
+     - 1.18
+     - 0.06
+     - 53.92
+     - 14.28
+   * - ff_low_hot
+     - ff, 1.08 V, 85 C
+     - 2141
+     - 1.69
+     - 0.10
+     - 57.68
+     - 13.80
+   * - ff_high_cold
+     - ff, 1.32 V, -40 C
+     - 927
+     - 1.07
+     - 0.08
+     - 58.17
+     - 14.31
+   * - ff_high_hot
+     - ff, 1.32 V, 85 C
+     - 1431
+     - 1.57
+     - 0.06
+     - 58.20
+     - 13.92
+   * - slow_hot
+     - ss, 1.08 V, 85 C, wcs passives
+     - 3961
+     - 2.03
+     - 0.21
+     - 60.16
+     - 12.20
+
+The lag at ``slow_hot`` fell from 2.80 to 2.03 %. The start-up is slowest there, 3961 ns,
+against 3941 ns with the opamp of commit 534c0e3 in the design review's run, so the faster
+opamp did not shorten it. The least running image rejection, 53.9 dB at ``ff_low_cold``,
+is nearest its 50 dB. The nine runs took 44 to 47 minutes of wall time each, with twelve
+ngspice runs at once on 8 cores.

@@ -10,7 +10,8 @@ saw only the specification and the layout's description with its extracted capac
 which added rows 18 to 21. The drawn and extracted core was then run from a clean clone
 and read as a design, which added rows 22 to 24. The faster opamp that row 24 asked for changed the plan, and a
 reader who saw only the specification and the changed plan reviewed it, which added rows
-25 and on. Each row below gives the failing case, its severity, the fix
+25 to 32. The landed faster opamp was then run from clean clones and read as a design,
+which added rows 33 to 35. Each row below gives the failing case, its severity, the fix
 that the design carries, and the test or run in this project that covers it.
 
 .. list-table::
@@ -305,3 +306,40 @@ that the design carries, and the test or run in this project that covers it.
        diode for 0.64 mA).
      - Row ``power``: 5.64 mW for the whole sampler at tt, about 1.15 mW an opamp
        (``sampler`` at tt).
+   * - 33. A clone in a folder whose path has capitals fails ``.ci/run``. ``imagetrim``
+       writes the phase generator's image into its deck as an absolute path, ngspice
+       lowercases the deck, and d_cosim cannot open the image. One sample failed with
+       "Unable to open input file", and another's ngspice waited at 1 % CPU. ``model`` and
+       the production trim build their decks the same way.
+     - serious
+     - The command benches name the image ``./phasegen.vvp``, a link in their run folder,
+       as signoff does for plain decks. A name with capitals or an image that does not open
+       stops the run before ngspice starts, and ngspice is killed at the first line in which
+       d_cosim reports that it cannot load its image.
+     - ``tests/test_cosim.py`` runs 300 ns of the phase generator through d_cosim from a
+       folder with capitals and plants both load failures. ``imagetrim`` at tt passed from
+       a clone under a folder with capitals (three samples, 64.15 to 98.80 dB), and
+       ``.ci/run`` ran once from such a folder (README, CI).
+   * - 34. The Q lag misses ``pins_lag`` at ss, 1.08 V and 85 C with wcs passives: the
+       ``sampler`` bench on the extracted core read ``lag_q_pct`` 2.80 % against 2.5 %,
+       with 64.5 dB of running image rejection. CI's slow corner is cold (1.95 %).
+     - serious
+     - The opamp is faster at that crossing within the power row: a tail of 20 units, a
+       second stage of 72/0.13 um at 0.8 mA and Rz 1.3 kohm (design notes, speed at the
+       slow-hot crossing).
+     - The ``sampler`` bench at ``slow_hot`` and at the eight crossings of process, supply
+       and temperature with the drawn opamp, outside CI (design notes, sampler at the
+       crossings): ``lag_q_pct`` 2.03 % at ``slow_hot`` and 1.07 to 1.86 % at the eight
+       crossings, ``image_running_db`` 53.9 dB or more, start-up 3961 ns or less.
+   * - 35. Drawing the opamp adds capacitance to ``o1``, whose pole with the nulling
+       resistor limits the loop, and a phase-margin row with ideal capacitors cannot see
+       the lag.
+     - serious
+     - The loop was made faster before the opamp was drawn, with the margin kept at every
+       corner. The opamp's own row is the summing node's impedance at 50 MHz in one
+       integrator with kit CF and the drawn core's loads, which the lag follows at 0.039 to
+       0.041 % per ohm.
+     - Row ``integrator_speed`` of ``signoff/opamp.toml`` on the extracted opamp at tt,
+       slow, fast and ``slow_hot`` (48.9 ohm at most, against 60), with the planted fault
+       ``opamp_slow_miller``. The drawn opamp adds 22.3 fF to ``o1`` and lowers the
+       integrator loop's margin by 1.5 to 2.2 degrees (design notes, drawn opamp).

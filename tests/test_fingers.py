@@ -54,3 +54,27 @@ def test_existing_fingers_are_refused():
     text = ".subckt t a b g vss\nX0 a g b vss sg13_lv_nmos w=0.3u l=0.25u ng=2\n.ends t\n"
     with pytest.raises(SystemExit):
         fingers.merge(text)
+
+
+def test_devices_take_their_schematic_names():
+    schematic = ".subckt pair a b g m vss\n" \
+        "XMA a g m vss sg13_lv_nmos w=0.45u l=0.25u ng=3 m=1 ; three fingers\n" \
+        "XMB m vss b vss sg13_lv_nmos w=0.15u l=2u ng=1 m=1\n.ends pair\n"
+    with open(CASE) as handle:
+        merged, count, _ = fingers.merge(handle.read())
+    named, renamed = fingers.rename(merged, schematic)
+    found = devices(named)
+    assert renamed == 2
+    assert found["XMA"][0] == ["a", "g", "m", "vss"]
+    assert "XMB" in found
+
+
+def test_ambiguous_devices_keep_their_extracted_names():
+    schematic = ".subckt pair a b g m vss\n" \
+        "XMA a g m vss sg13_lv_nmos w=0.45u l=0.25u ng=3 m=1\n" \
+        "XMC m g a vss sg13_lv_nmos w=0.45u l=0.25u ng=3 m=1\n.ends pair\n"
+    with open(CASE) as handle:
+        merged, _, _ = fingers.merge(handle.read())
+    named, renamed = fingers.rename(merged, schematic)
+    assert renamed == 0
+    assert "X0" in devices(named)

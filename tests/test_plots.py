@@ -118,6 +118,9 @@ def test_source_names_extracted_core(tmp_path):
     (tmp_path / "netlists").mkdir()
     (tmp_path / "netlists" / "core.spice").write_text("* core, extracted by the project\n")
     extracted = plots.transistor_source(str(values), figures)
-    print(f"plots test: without the run's netlists '{bare}', with them '{extracted}'")
+    (tmp_path / "netlists" / "opamp.spice").write_text("* opamp, extracted by the project\n")
+    both = plots.transistor_source(str(values), figures)
+    print(f"plots test: without the run's netlists '{bare}', with them '{extracted}', '{both}'")
     assert bare == "transistors, blocks without layout from schematics"
     assert extracted == "transistors, extracted core, other blocks schematic"
+    assert both == "transistors, extracted core and opamp, other blocks schematic"

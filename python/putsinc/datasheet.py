@@ -8,8 +8,9 @@ import tomllib
 
 CORNERS = ("tt", "slow", "fast")
 
-# benches whose circuit holds the drawn core
+# benches whose circuit holds a drawn block
 WITH_CORE = {"sampler", "imagetrim", "alias", "phdrv", "rotswitch", "trimslice", "noise", "model", "integrator_loop"}
+WITH_OPAMP = {"sampler", "imagetrim", "alias", "noise", "model", "integrator_loop", "cmfb_loop"}
 NO_CORNER = {"logic", "flow"}
 LEVELS = {
     "coreslice": "extracted core alone",
@@ -90,9 +91,10 @@ def level_text(figure):
     bench = figure.split(".", 1)[0]
     if bench in LEVELS:
         return LEVELS[bench]
-    if bench in WITH_CORE:
-        return "extracted core, other blocks schematic"
-    return "schematic, no part of the core"
+    drawn = [block for block, benches in (("core", WITH_CORE), ("opamp", WITH_OPAMP)) if bench in benches]
+    if drawn:
+        return f"extracted {' and '.join(drawn)}, other blocks schematic"
+    return "schematic, no drawn block"
 
 
 def cell_text(row, corner, values, missing):

@@ -28,15 +28,17 @@ IMAGE_STRETCH_DB = 45
 SIZE_INCHES = (6.0, 3.2)
 DPI = 100
 
-# Words for the netlist column of values.csv, by whether the run extracted the core
+# Words for the netlist column of values.csv; DRAWN is filled with the drawn blocks
+# that the run extracted
 NETLIST_WORDS = {
-    ("configured", True): "transistors, extracted core",
+    ("configured", True): "transistors, extracted DRAWN",
     ("configured", False): "transistors, configured netlists",
     ("layout", True): "transistors, extracted layout",
     ("layout", False): "transistors, extracted layout",
-    ("schematic", True): "transistors, extracted core, other blocks schematic",
+    ("schematic", True): "transistors, extracted DRAWN, other blocks schematic",
     ("schematic", False): "transistors, blocks without layout from schematics",
 }
+DRAWN_BLOCKS = ("core", "opamp")
 
 
 @dataclass(frozen=True)
@@ -104,22 +106,24 @@ def one_per_corner(figures, row):
     return by_corner
 
 
-def extracted_core(values):
-    """Whether every run that wrote the values.csv files simulated an extraction of the core"""
+def extracted_blocks(values):
+    """Drawn blocks whose extraction every run that wrote the values.csv files simulated"""
     runs = [os.path.dirname(os.path.dirname(os.path.abspath(path))) for path in values.split(",")]
-    return all(os.path.isfile(os.path.join(run, "netlists", "core.spice")) for run in runs)
+    return [block for block in DRAWN_BLOCKS
+            if all(os.path.isfile(os.path.join(run, "netlists", f"{block}.spice")) for run in runs)]
 
 
 def transistor_source(values, *rows):
     """Caption words for the netlists behind some rows"""
-    # Ask the run's netlists folder about the core. The column says schematic as soon as
-    # one block of a bench has no layout, although the core itself was extracted.
-    extracted = extracted_core(values)
+    # Ask the run's netlists folder about the drawn blocks. The column says schematic as
+    # soon as one block of a bench has no layout, although a drawn block was extracted.
+    blocks = extracted_blocks(values)
+    extracted = bool(blocks)
     kinds = sorted({figure.netlist for figures in rows for figure in figures})
     unknown = [kind for kind in kinds if (kind, extracted) not in NETLIST_WORDS]
     if unknown:
         fail(f"unknown netlist '{unknown[0]}' in {values}")
-    return " and ".join(NETLIST_WORDS[kind, extracted] for kind in kinds)
+    return " and ".join(NETLIST_WORDS[kind, extracted].replace("DRAWN", " and ".join(blocks)) for kind in kinds)
 
 
 def reference_source(core_netlist):

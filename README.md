@@ -34,20 +34,20 @@ trim procedure and every figure.
 ```
 
 Each block is one subcircuit in its own file under `spice/`. `spice/sampler.spice` only
-connects them, and the testbenches include it. `core` is drawn (Layout, below), and every
-bench simulates its extracted netlist. The other blocks are simulated from their
-schematics.
+connects them, and the testbenches include it. `core` and `opamp` are drawn (Layout,
+below), and every bench simulates their extracted netlists. The other blocks are simulated
+from their schematics.
 
-| Block | File | Ports |
-|---|---|---|
-| gm | spice/gm.spice | ifp ifn outp outn vctl ib vdd vss |
-| phdrv | spice/phdrv.spice | ph0..ph3 trim0..trim3 g0..g3 ts0..ts3 tsb0..tsb3 vdd vss |
-| core | spice/core.spice (written by spice/make_core.py) | outp outn vgnd sip sqp sin sqn oip oqp oin oqn g0..g3 ts0..ts3 tsb0..tsb3 rot0..rot3 rotb0..rotb3 vdd vss |
-| opamp | spice/opamp.spice | inm inp out ib vdd vss |
-| cmfb | spice/cmfb.spice | oip oqp oin oqn vcmo vctl ib vdd vss |
-| rotdrv | spice/rotdrv.spice | rot_in0..rot_in3 rot0..rot3 rotb0..rotb3 vdd vss |
-| bias | spice/bias.spice | ibias ib_gm ib_op0..ib_op3 ib_cmfb vgnd vcmo vdd vss |
-| sampler | spice/sampler.spice | ifp ifn ph0..ph3 rot_in0..rot_in3 trim0..trim3 ibias oip oqp oin oqn vdd vss |
+| Block | File | Drawn | Ports |
+|---|---|---|---|
+| gm | spice/gm.spice | no | ifp ifn outp outn vctl ib vdd vss |
+| phdrv | spice/phdrv.spice | no | ph0..ph3 trim0..trim3 g0..g3 ts0..ts3 tsb0..tsb3 vdd vss |
+| core | spice/core.spice (written by spice/make_core.py) | layout/core.py | outp outn vgnd sip sqp sin sqn oip oqp oin oqn g0..g3 ts0..ts3 tsb0..tsb3 rot0..rot3 rotb0..rotb3 vdd vss |
+| opamp | spice/opamp.spice | layout/opamp.py | inm inp out ib vdd vss |
+| cmfb | spice/cmfb.spice | no | oip oqp oin oqn vcmo vctl ib vdd vss |
+| rotdrv | spice/rotdrv.spice | no | rot_in0..rot_in3 rot0..rot3 rotb0..rotb3 vdd vss |
+| bias | spice/bias.spice | no | ibias ib_gm ib_op0..ib_op3 ib_cmfb vgnd vcmo vdd vss |
+| sampler | spice/sampler.spice | no, the macro is not assembled | ifp ifn ph0..ph3 rot_in0..rot_in3 trim0..trim3 ibias oip oqp oin oqn vdd vss |
 
 The phase generator `phasegen` (`rtl/phasegen.sv`) runs on the 200 MHz clock. Every
 output is a register.
@@ -178,14 +178,14 @@ catches it.
 
 `layout/opamp_pcells.py` makes one finger of every transistor size, the resistor, the
 capacitor and the tie strips with the kit's PCells, and `layout/opamp.py` places and wires
-them in gdstk into `build/layout/opamp.gds`, 124.1 by 109.7 um. Both read the sizes from the
+them in gdstk into `build/layout/opamp.gds`, 120.2 by 120.9 um. Both read the sizes from the
 table `DEVICES` at the top of `layout/opamp.py`, and the placement is computed from it, so a
 new finger count or width is an edit of one line there and in `spice/opamp.spice`. The
 script stops when the two disagree.
 
 The bias devices stand in a column on the left. The middle column holds, from the top, the
 tail, the input pair, the two rows of the PMOS mirror, the NMOS cascodes and the folding
-sinks. The input pair is interdigitated as AABBBBAAAABBBBAA with a dummy finger at each end,
+sinks. The input pair is interdigitated in common centroid with a dummy finger at each end,
 whose gate, source and drain are on `tail`, in a well of its own tied to `tail`. The folding
 sinks, the mirror halves and the cascodes are interdigitated in ABBA order. The second stage
 stands in the right column level with the mirror output, so that `o1` runs 3.6 um across
@@ -195,18 +195,30 @@ above it. Every transistor row has its own substrate or well tie strip.
 Each row brings its nets out on Metal2 to vertical Metal3 spines beside its column, and
 Metal4 lanes join the spines of nets shared by two columns. The supplies are Metal3 rails
 at the top (`vdd`) and the bottom (`vss`), and the ports `inm`, `inp`, `ib` and `out` are
-labelled on their spines. `signoff/opamp.toml` holds the DRC, the LVS and the extracted
-netlist with its fingers merged (`build/layout/opamp.spice`). Its benches and rows are not
-written yet, so its run ends in `SIGNOFF OPEN` on the pending row `opamp:spec`.
+labelled on their spines. The merged extraction names each transistor as in the schematic
+(`python -m putsinc.fingers EXTRACTED MERGED SCHEMATIC`), so probes such as
+`@n.xop0.xmpt.nsg13_lv_pmos[vdss]` work on it. Every bench of `signoff/putsinc.toml`
+simulates this netlist for the four opamps.
 
-| Check | Figure | Result |
-|---|---|---|
-| drc | violations in the kit's KLayout deck | 0 |
-| lvs | devices and ports matched | 25 and 6 |
-| pex | opamp.wiring_fF | 514.9 |
+`signoff/opamp.toml` holds the DRC, the LVS, the extraction and the row `integrator_speed`
+at tt, slow, fast and `slow_hot` (ss, 1.08 V, 85 C, wcs passives). Its bench `opamp_speed`
+closes one opamp around kit CF (37 units, 29.6 pF) with the drawn core's summing-node load
+(2.61 pF) and output load (0.79 pF and the 1 pF next stage) and reads the summing node's
+impedance at 50 MHz, which sets the Q lag at the boundary (design notes, speed at the
+slow-hot crossing). The planted fault `opamp_slow_miller` draws the Miller capacitor 32 um
+square, and the row catches it at `slow_hot` (68.2 ohm).
 
-Magic extracts the body of the rppd resistor as a node of its own with about 1 fF to `vss`,
-and writes it with a 1e15 ohm resistor to ground (`Rfloat0`).
+| Check or row | Figure | tt | slow | fast | slow_hot | Limit |
+|---|---|---|---|---|---|---|
+| drc | violations in the kit's KLayout deck | 0 | | | | none |
+| lvs | devices and ports matched | 25 and 6 | | | | all |
+| pex | opamp.wiring_fF | 559.8 | | | | at least half of Magic's |
+| integrator_speed (own) | opamp_speed.zsum_50mhz_ohm (ohm) | 37.5 | 33.0 | 40.2 | 48.9 | at most 60 |
+
+The wiring adds 22.3 fF to `o1`, 45.5 fF to `out`, 17.2 fF to `inm` and 17.7 fF to `inp`
+(`python -m putsinc.wiring build/layout/opamp.spice o1 out inm inp`). Magic extracts the body
+of the rppd resistor as a node of its own with about 1 fF to `vss`, and writes it with a
+1e15 ohm resistor to ground (`Rfloat0`).
 
 ## Q-gain trim
 
