@@ -68,11 +68,15 @@ tables: venv
 # then Magic's extraction with each transistor's fingers merged back into one device
 KLAYOUT_PATH ?= $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
+# The kit's PCell library writes and removes fixed file names in the temporary folder
+# when KLayout starts, so two KLayout runs on one machine can break each other. Each
+# clone gives KLayout a temporary folder of its own.
+KLAYOUT = mkdir -p $(CURDIR)/build/tmp && TMPDIR=$(CURDIR)/build/tmp klayout
 gds: venv
 	mkdir -p build/layout
-	klayout -zz -r layout/pcells.py -rd out=build/layout/pcells.gds
+	$(KLAYOUT) -zz -r layout/pcells.py -rd out=build/layout/pcells.gds
 	$(PYTHON) layout/core.py build/layout/pcells.gds build/layout
-	klayout -zz -r layout/opamp_pcells.py -rd out=build/layout/opamp_pcells.gds
+	$(KLAYOUT) -zz -r layout/opamp_pcells.py -rd out=build/layout/opamp_pcells.gds
 	$(PYTHON) layout/opamp.py build/layout/opamp_pcells.gds build/layout spice/opamp.spice
 
 layout: gds
@@ -98,8 +102,8 @@ build/layout/opamp.spice: layout/opamp_pcells.py layout/opamp.py layout/magic.to
 # more values.csv files, such as a bench run again with signoff sim
 VALUES ?= build/signoff/putsinc/spec/values.csv
 plots: venv
-	klayout -zz -r layout/plot.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png
-	klayout -zz -r layout/plot.py -rd gds=build/layout/opamp.gds -rd png=doc/opamp_layout.png
+	$(KLAYOUT) -zz -r layout/plot.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png
+	$(KLAYOUT) -zz -r layout/plot.py -rd gds=build/layout/opamp.gds -rd png=doc/opamp_layout.png
 	$(PYTHON) -m putsinc.plots $(subst $(space),$(comma),$(strip $(VALUES))) doc build/layout/core.spice
 
 # datasheet table of figures from the last whole signoff runs

@@ -2072,6 +2072,17 @@ on each fold node.
   merged transistor the name of the one schematic device with the same model, nodes,
   width, length and finger count. 23 of the 24 take a name, and the shorted dummy keeps
   Magic's.
+* The planted fault ``opamp_slow_miller`` did not apply in the first clean-clone run of
+  ``.ci/run`` ("1 out of 1 hunk FAILED"), because a comment on the nulling resistor changed
+  after the patch was written. The patch was written again, and ``tests/test_faults.py``
+  now checks that every planted patch applies to the tree.
+* In two clean clones whose ``.ci/run`` started at the same time, one ``make layout`` failed
+  at its first KLayout run with "No such file or directory: '/tmp/SVaricap_code_pre.py'".
+  When KLayout starts, the kit's PCell library writes preprocessed modules under fixed
+  names in the temporary folder and removes them, so two KLayout runs on one machine can
+  remove each other's file. Four pairs of concurrent runs did not repeat it. The Makefile
+  now gives KLayout the clone's own ``build/tmp`` as ``TMPDIR``, and ``.ci/run`` sets it
+  for every tool.
 
 The drawn opamp costs the integrator loop 1.5 to 2.2 degrees of margin and moves its
 crossover up by 2.7 to 3.0 %. The summing node's impedance falls by 1.7 to 2.4 %, which was not
