@@ -144,8 +144,8 @@ After the supply is up, hold ``rst_n`` low for at least two clock edges and rele
 the window's sample. ``sync`` rises one clock later, for the first tap of the next window,
 and the next stage must take its sample within 0.5 ns of the boundary. The rotation
 switches make 0.3 ns after it, and the next window's first charge goes into I, so the
-running image rejection at the outputs falls from 58.1 dB at the boundary to 52.6 dB at
-0.5 ns and 46.9 dB at 1 ns (tt, ``sampler`` figures ``image_running_db_0p5ns`` and
+running image rejection at the outputs falls from 56.4 dB at the boundary to 51.9 dB at
+0.5 ns and 46.8 dB at 1 ns (tt, ``sampler`` figures ``image_running_db_0p5ns`` and
 ``image_running_db_1ns``), against the 50 dB of ``pins_image``. The outputs settle
 within 4.0 us of the supply ramp over the whole operating range: 3961 ns at ss, 1.08 V and
 85 C with wcs passives, the slowest of the eight crossings of process, supply and
@@ -181,11 +181,12 @@ rotation running:
 ``python/putsinc/production.py`` is this procedure, and ``make production`` runs it on the
 transistors. The trim corrects gain only, and a Q phase error is left as it is. On the
 model it brings Q gain errors of -3 to +3 % to 55 to 60 dB. On the transistors (extracted
-core, read at the outputs with rotation running, ``signoff sim`` of ``make production``'s
-bench on commit e7fc5a3) it takes a planted Q-phase change of +100 ps at tt from 40.28 to
-58.65 dB (code 5) and one of -100 ps from 44.28 to 69.03 dB (code 10). On the first two
-mismatch seeds at slow it reads 55.11 and 62.83 dB at code 8 and ends at 62.88 dB (code 7)
-and 62.83 dB (code 8 kept). The step at the outputs was 0.56 to 0.60 % a code. With the
+core and opamp, read at the outputs with rotation running, ``make production`` on commit
+e50004a) it takes a planted Q-phase change of +100 ps at tt from 40.44 to 58.18 dB (code
+5) and one of -100 ps from 44.27 to 62.39 dB (code 10), with a step of 0.56 to 0.57 % a
+code at the outputs. With the previous opamp (commit e7fc5a3) the first two mismatch seeds
+at slow read 55.11 and 62.83 dB at code 8 and ended at 62.88 dB (code 7) and 62.83 dB
+(code 8 kept); that run was not repeated with this opamp. With the
 first opamp, whose outputs lagged the charge by about 1.3 degrees at the sample, the same
 trim stayed near 38 dB. The design notes (production trim) give every figure.
 
@@ -194,8 +195,11 @@ Performance
 
 The table below holds every row of the specification and every row of the project's own,
 with its limit and the figure at each corner. The netlist column says what the bench
-simulated: the extracted core with the other blocks as schematics, a block's schematic
-alone, the real-number model, or the logic. Image rejection rows are judged on three fixed
+simulated: the extracted core and opamp with the other blocks as schematics, a block's
+schematic alone, the real-number model, or the logic. The drawn opamp's own row,
+``integrator_speed`` of ``signoff/opamp.toml``, read 37.5, 33.0 and 40.2 ohm at tt, slow and
+fast and 48.9 ohm at ss, 1.08 V, 85 C with wcs passives in the same run, against at most 60
+ohm. Image rejection rows are judged on three fixed
 mismatch seeds at each corner. Stretch rows are printed and gate nothing. ``make datasheet``
 writes this table from the whole sign-off runs named in its first line.
 

@@ -898,6 +898,32 @@ The case left signoff/pending (``running_image``) with these figures. Each sign 
 82 CPU minutes of ngspice (58 to 72 for the slow seeds), with 13 ngspice runs and the
 sign-off of a clean clone sharing the 8 cores.
 
+With the faster opamp of the slow-hot crossing, drawn and extracted like the core, ``make
+production`` ran again on commit e50004a at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Die
+     - Code 8: Q/I, phase (deg), image rejection (dB)
+     - Step a code
+     - Chosen code: Q/I, phase (deg), image rejection (dB)
+     - Gain (dB)
+   * - tt, +100 ps
+     - 1.0192, +0.055, 40.44
+     - 0.572 %
+     - code 5: 1.0023, +0.049, 58.18
+     - +17.7
+   * - tt, -100 ps
+     - 0.98787, +0.051, 44.27
+     - 0.558 %
+     - code 10: 0.99904, +0.068, 62.39
+     - +18.1
+
+Both signs took 68 CPU minutes and 36 minutes of wall time together, three ngspice runs at
+once on four cores beside two CI runs. The slow seeds (``make production-slow``) were not
+run again with this opamp.
+
 Integrator speed
 ----------------
 
@@ -2124,6 +2150,71 @@ core in both).
      - 33.0
      - 40.2
      - 48.9
+
+The ``sampler`` bench on the new opamp, with the extracted core in both rows, read these
+figures at code 8 without mismatch. The schematic row is ``signoff sim
+signoff/putsinc.toml sampler --corner NAME`` before the opamp's layout key was added, and the
+extracted row the whole run of ``.ci/run`` on a clean clone of commit bb710aa pinned to two
+cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Opamp
+     - tt
+     - slow
+     - fast
+   * - ``lag_q_pct``
+     - schematic
+     - 1.48
+     - 1.43
+     - 1.42
+   * -
+     - extracted
+     - 1.46
+     - 1.41
+     - 1.40
+   * - ``image_running_db`` (``pins_image``)
+     - schematic
+     - 56.48
+     - 58.65
+     - 57.98
+   * -
+     - extracted
+     - 56.38
+     - 58.56
+     - 57.90
+   * - ``gain_db``
+     - schematic
+     - 14.13
+     - 12.67
+     - 15.72
+   * -
+     - extracted
+     - 14.13
+     - 12.67
+     - 15.72
+   * - ``startup_ns``
+     - schematic
+     - 1492
+     - 2023
+     - 1296
+   * -
+     - extracted
+     - 1496
+     - 2036
+     - 1291
+   * - ``power_mw`` (judged at tt)
+     - schematic
+     - 6.61
+     - 5.45
+     - 7.80
+   * -
+     - extracted
+     - 6.61
+     - 5.45
+     - 7.80
 
 Sampler at the crossings
 ------------------------

@@ -75,39 +75,35 @@ switches make again.
 
 ![Image rejection over corners and seeds](doc/image_rejection.png)
 
-`doc/datasheet.rst` holds every row at every corner, for the extracted core, the schematic
+`doc/datasheet.rst` holds every row at every corner, for the extracted blocks, the schematic
 and the model, with the run that made each figure. The table below gives the worst figure
 of each row over tt, slow and fast (and over the seeds where the row has samples). It comes
-from the whole `signoff run signoff/putsinc.toml` of this design on 8 cores beside other
-runs, with `core` simulated from its extracted layout (capacitance only), the other blocks
-from their schematics and the phase generator in Icarus through d_cosim. Some runs of it
-did not finish there and were run again with `signoff sim`: `integrator_loop` at every
-corner on the same tree, `imagetrim` at tt on the same tree and at slow and fast on commit
-5590ee0 (the whole run's slow and fast runs hit their 40-minute limit with twelve to
-fourteen runs on the 8 cores; the bench is the same in both), and `model` at every corner
-on commit e7fc5a3 (its deck is the same as in the whole run). `make plots` drew the picture
-above from the same runs.
+from the whole run of `.ci/run` on a clean clone of commit bb710aa pinned to two cores, with
+`core` and `opamp` simulated from their extracted layouts (capacitance only), the other
+blocks from their schematics and the phase generator in Icarus through d_cosim. `make
+plots` drew the picture above from the same run.
 
 | Row | Limit | Worst figure | Netlist |
 |---|---|---|---|
-| function_typical | 13 to 15 dB | 14.13 dB at tt | extracted core, other blocks schematic |
-| function | 11 to 17 dB | 12.68 to 15.72 dB | extracted core, other blocks schematic |
-| sideband | at least 30 dB | 57.32 dB | extracted core, other blocks schematic |
-| startup | at most 5000 ns | 2056 ns | extracted core, other blocks schematic |
-| power | at most 15 mW | 5.64 mW at tt | extracted core, other blocks schematic |
-| image_rejection | at least 35 dB | 59.00 dB (slow, seed 3) | extracted core, other blocks schematic |
-| image_rejection_stretch | at least 45 dB, stretch | 59.00 dB (slow, seed 3) | extracted core, other blocks schematic |
-| image_rejection_pretrim | printed | 61.97 to 98.80 dB | extracted core, other blocks schematic |
-| pins_image (own) | at least 50 dB | 58.07 dB, code 8, no mismatch | extracted core, other blocks schematic |
-| pins_lag (own) | at most 2.5 % | 2.04 % (Q at tt) | extracted core, other blocks schematic |
-| alias_suppression | at least 30 dB | 37.53 dB | extracted core, other blocks schematic |
-| im3 | at most -45 dBc | -54.27 dBc | schematic, no part of the core |
-| dynamic_range | at least 66 dB | 71.32 dB at 85 C | extracted core, other blocks schematic |
-| integrator_phase_margin | at least 55 deg | 63.03 deg | extracted core, other blocks schematic |
-| cmfb_phase_margin | at least 55 deg | 71.97 deg | schematic, no part of the core |
-| gm_phase_margin | at least 55 deg | 64.74 deg | schematic, no part of the core |
+| function_typical | 13 to 15 dB | 14.13 dB at tt | extracted core and opamp, other blocks schematic |
+| function | 11 to 17 dB | 12.67 to 15.72 dB | extracted core and opamp, other blocks schematic |
+| sideband | at least 30 dB | 58.42 dB | extracted core and opamp, other blocks schematic |
+| startup | at most 5000 ns | 2037 ns | extracted core and opamp, other blocks schematic |
+| power | at most 15 mW | 6.61 mW at tt | extracted core and opamp, other blocks schematic |
+| image_rejection | at least 35 dB | 58.80 dB (slow, seed 3) | extracted core and opamp, other blocks schematic |
+| image_rejection_stretch | at least 45 dB, stretch | 58.80 dB (slow, seed 3) | extracted core and opamp, other blocks schematic |
+| image_rejection_pretrim | printed | 61.09 to 74.64 dB | extracted core and opamp, other blocks schematic |
+| pins_image (own) | at least 50 dB | 56.38 dB, code 8, no mismatch | extracted core and opamp, other blocks schematic |
+| pins_lag (own) | at most 2.5 % | 1.46 % (Q at tt) | extracted core and opamp, other blocks schematic |
+| alias_suppression | at least 30 dB | 37.59 dB | extracted core and opamp, other blocks schematic |
+| im3 | at most -45 dBc | -54.27 dBc | schematic, no drawn block |
+| dynamic_range | at least 66 dB | 71.99 dB at 85 C | extracted core and opamp, other blocks schematic |
+| integrator_phase_margin | at least 55 deg | 61.24 deg | extracted core and opamp, other blocks schematic |
+| cmfb_phase_margin | at least 55 deg | 72.01 deg | extracted opamp, other blocks schematic |
+| gm_phase_margin | at least 55 deg | 64.74 deg | schematic, no drawn block |
+| integrator_speed (own, `signoff/opamp.toml`) | at most 60 ohm | 48.88 ohm at slow_hot | extracted opamp alone |
 | model_gain | at most 0.5 dB | 0.259 dB (slow) | model, parameters from block runs |
-| model_sndr | at least 60 dB, stretch | 74.03 dB | model, parameters from block runs |
+| model_sndr | at least 60 dB, stretch | 74.87 dB | model, parameters from block runs |
 | logic_bench | at most 0 | 0 | logic in Icarus |
 | logic_reset | at most 0 | 0 | logic in Icarus |
 | logic_slack_slow | at least 0 ns | 0.182 ns | routed logic, OpenROAD |
@@ -117,22 +113,25 @@ above from the same runs.
 The `image_rejection` rows are the held measurement that the specification defines, from
 the window charges across the feedback capacitors. The outputs that a next stage samples
 also carry what the summing nodes still owe at the window boundary. The integrator loop
-crosses over at 170 to 252 MHz (`integrator_loop`, probed inside the drawn core), so that
-part is about 2 % of the window step on Q and 0.2 % on I (`pins_lag`), and the running
-image rejection at the outputs at code 8 is 58.07, 60.12 and 59.78 dB at tt, slow and fast
-(`pins_image`), against 44.1 to 44.6 dB with the first opamp. Sample within 0.5 ns of the
-boundary: 1 ns after it the figure is 46.8 to 49.6 dB (`image_running_db_1ns`). The
+crosses over at 214 to 306 MHz (`integrator_loop`, probed inside the drawn core, with the
+drawn opamp), so that part is 1.40 to 1.46 % of the window step on Q and 0.1 % or less on
+I (`pins_lag`), and the running image rejection at the outputs at code 8 is 56.38, 58.56
+and 57.90 dB at tt, slow and fast (`pins_image`), against 44.1 to 44.6 dB with the first
+opamp. Sample within 0.5 ns of the boundary: 1 ns after it the figure is 46.8 to 50.0 dB
+(`image_running_db_1ns`). The
 production trim, read at the outputs with rotation running (`make production`, extracted
-core), takes a planted Q-phase change of +100 ps from 40.28 to 58.65 dB (code 5) and one of
--100 ps from 44.28 to 69.03 dB (code 10) at tt, and leaves the first two mismatch seeds at
-slow at 62.88 dB (code 7, from 55.11) and 62.83 dB (code 8 kept) (design notes, production
-trim).
+core and opamp, commit e50004a), takes a planted Q-phase change of +100 ps from 40.44 to
+58.18 dB (code 5) and one of -100 ps from 44.27 to 62.39 dB (code 10) at tt. With the
+previous opamp (commit e7fc5a3) it left the first two mismatch seeds at slow at 62.88 dB
+(code 7, from 55.11) and 62.83 dB (code 8 kept), and that run was not repeated (design
+notes, production trim).
 
-The benches `im3`, `cmfb_loop` and `gm_loop` hold no part of the drawn core. The
-`integrator_loop` bench probes each integrator inside the drawn core, held in phase 0 and
-rotation state 0 at code 8, so every summing node carries its extracted switches, trim
-slices and wiring and every integrator one rotating capacitor. `signoff run
-signoff/core.toml` holds the drawn core alone (Layout, below).
+The benches `im3` and `gm_loop` hold no drawn block, and `cmfb_loop` holds the drawn opamp
+only. The `integrator_loop` bench probes each drawn opamp inside the drawn core, held in
+phase 0 and rotation state 0 at code 8, so every summing node carries its extracted
+switches, trim slices and wiring and every integrator one rotating capacitor. `signoff run
+signoff/core.toml` holds the drawn core alone and `signoff run signoff/opamp.toml` the drawn
+opamp alone (Layout, below).
 
 ## Layout
 
@@ -159,7 +158,7 @@ one device with `ng` fingers, and the benches simulate that netlist
 (`build/layout/core.spice`), which `signoff/core.toml` holds to the schematic and to
 Magic's capacitance. Capacitance only is extracted. `signoff/core.toml` also holds the
 DRC, the LVS and the rows `slice_low_end` and `slice_high_end` of the bench `coreslice`,
-which drives the core's gates directly. Its whole run of this commit ends in `SIGNOFF PASS`:
+which drives the core's gates directly. Its run in the `.ci/run` of commit bb710aa ends in `SIGNOFF PASS`:
 
 | Check or row | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
@@ -207,6 +206,8 @@ closes one opamp around kit CF (37 units, 29.6 pF) with the drawn core's summing
 impedance at 50 MHz, which sets the Q lag at the boundary (design notes, speed at the
 slow-hot crossing). The planted fault `opamp_slow_miller` draws the Miller capacitor 32 um
 square, and the row catches it at `slow_hot` (68.2 ohm).
+
+Its run in the same `.ci/run` of commit bb710aa ends in `SIGNOFF PASS`:
 
 | Check or row | Figure | tt | slow | fast | slow_hot | Limit |
 |---|---|---|---|---|---|---|
@@ -274,16 +275,19 @@ figure against the specification's limits. Only a last line of `SIGNOFF PASS` me
 off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`,
 which CI prints.
 
-CI (`.ci/run`) installs what it needs, runs `make test`, draws the core and runs the whole
-sign-off. On a clean clone of commit 382b027 it took 26.2 minutes pinned to two cores
-(`taskset -c 0,1 bash .ci/run`) and 9.8 minutes on 8 cores (design notes, CPU time).
+CI (`.ci/run`) installs what it needs, runs `make test`, draws the core and the opamp and
+runs the whole sign-off. On a clean clone of commit bb710aa, pinned to two cores (`taskset
+-c 0,1 bash .ci/run`), it took 91.0 minutes of wall time and 178 CPU minutes, while a second
+clone under a folder with capitals ran the same on two other cores (91.5 minutes). The
+times below come from that run unless they name another.
 
-Run the whole sampler at the typical corner and print its figures (4 to 6 CPU minutes):
+Run the whole sampler at the typical corner and print its figures (25 minutes at tt in that
+run, 21 to 26 minutes a corner):
 
     make sampler
 
-Run the tests of the reference response, the models and every measurement (about 3.5
-minutes):
+Run the tests of the reference response, the models and every measurement (3.5 minutes in
+that run, beside the sign-off):
 
     make test
 
@@ -291,25 +295,28 @@ Both work as the first command in a fresh clone. The first target that needs Pyt
 the environment `build/venv` from `requirements.txt` with the machine's own `/usr/bin/python3`
 (`make SYSTEM_PYTHON=...` names another), and puts its `bin` first on the PATH of every
 command that make runs. `make sampler` and the other bench targets also compile the phase
-generator for d_cosim and draw and extract the core when it is missing or older than its
+generator for d_cosim and draw and extract the core and the opamp when they are missing or older than their
 sources. `make layout` draws and extracts the core and the opamp again on request. On Debian the
 environment needs the package python3-venv.
 
 Other targets: `make bench BENCH=im3 CORNER=slow` runs one bench at one corner, `make signoff`
 runs the whole sign-off, `make tables` rewrites the gm/ID tables, `make logic` runs the
 logic bench and the reset test in Icarus, `make model CORNER=tt` runs the model against the
-transistors (about 2 CPU minutes at tt), and `make flow` takes `phasegen` through the OpenROAD
-flow (60 s of wall time with 2 threads in the CI run). `make plots` redraws the pictures in
+transistors (8 minutes at tt), and `make flow` takes `phasegen` through the OpenROAD flow
+(1.5 minutes). `make plots` redraws the pictures in
 `doc/` and `make datasheet RUN="..."` rewrites the datasheet's table of figures, both from
 the last whole sign-off runs. These checks run outside CI and are recorded in the design notes:
-`make running CORNER=tt` runs the long running record (about 90 CPU minutes),
+`make running CORNER=tt` runs the long running record (about 90 CPU minutes on the previous opamp),
 `make production` runs the production trim on the transistors with a planted Q-phase change
-of each sign (72 to 82 CPU minutes a sign in the last run, three ngspice runs at once),
-`make production-slow` runs it at slow on the first two mismatch seeds (58 to 72 CPU
-minutes a seed), and `make qphase`
-runs the held trim test with the same changes (six runs, about 50 minutes on four cores).
-`make crossings` runs the block benches and `alias` at six crossings of the specified
-ranges, one after another (about 50 CPU minutes). Python 3 with numpy, pytest, gdstk and
+of each sign (68 CPU minutes and 36 minutes of wall time for both signs on commit e50004a,
+three ngspice runs at once), `make production-slow` runs it at slow on the first two
+mismatch seeds (58 to 72 CPU minutes a seed on commit e7fc5a3), and `make qphase` runs the
+held trim test with the same changes (six runs, about 50 minutes on four cores, on the
+first opamp). `make crossings` runs the block benches and `alias` at six crossings of the
+specified ranges, one after another (about 50 CPU minutes on the first opamp), and `make
+sampler-crossings` runs the `sampler` bench at the eight crossings of process, supply and
+temperature and at ss, 1.08 V, 85 C with wcs passives (44 to 47 minutes each with twelve
+runs at once on 8 cores, design notes, sampler at the crossings). Python 3 with numpy, pytest, gdstk and
 matplotlib (from PyPI, listed in `requirements.txt`), ngspice with the kit's OSDI models
 and d_cosim, Icarus Verilog, KLayout, OpenROAD with the flow scripts under `FLOW_HOME`, and
 the IHP SG13G2 kit under `PDK_ROOT` are needed.
