@@ -46,7 +46,7 @@ model: cosim core opamp
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # whole sampler at the typical corner, with the environment, the phase generator and the
-# drawn core made first where they are missing
+# drawn core and opamp made first where they are missing
 sampler: cosim core opamp
 	signoff sim $(CONFIG) sampler --corner tt
 
@@ -120,8 +120,8 @@ clean:
 qphase: cosim core opamp
 	$(PYTHON) benches/qphase.py
 
-# production trim on the transistors with a planted Q-phase change of each sign, 72 to
-# 82 CPU minutes a sign in the last run, with at most three ngspice runs at once
+# production trim on the transistors with a planted Q-phase change of each sign, 68 CPU
+# minutes for both signs on commit e50004a, with at most three ngspice runs at once
 production: cosim core opamp
 	signoff sim benches/production.toml production --corner tt --samples 0 --at=q_stretch=1e-10 \
 		--out build/production/plus
@@ -140,7 +140,8 @@ running: cosim core opamp
 	signoff sim benches/running.toml running --corner $(CORNER) --out build/running_$(CORNER)
 
 # sampler at the eight crossings of process, supply and temperature and at slow_hot (wcs
-# passives), for start-up, lag and running image, outside CI; about 30 CPU minutes each
+# passives), for start-up, lag and running image, outside CI; 21 to 26 minutes a corner
+# on one core in the pinned CI run
 SAMPLER_CROSSINGS = slow_hot ss_cold ss_low_hot ss_high_cold ss_high_hot ff_low_cold ff_low_hot \
 	ff_high_cold ff_high_hot
 JOBS ?= 2

@@ -2098,6 +2098,15 @@ on each fold node.
   merged transistor the name of the one schematic device with the same model, nodes,
   width, length and finger count. 23 of the 24 take a name, and the shorted dummy keeps
   Magic's.
+* The first ``opamp_speed`` deck held the output at vcmo with the choke servo of
+  ``integrator_loop``. At ``slow_hot`` its operating point failed (gmin and source
+  stepping failed, and ngspice's transient operating point left the output 154 mV below
+  vcmo with no current in the servo). The summing node has no DC path of its own there,
+  and the cause was not traced further by a run. A 1 Gohm resistor from the output to the
+  summing node, with the current that sets vcmo through it, converged at every corner but
+  left the output 19 to 50 mV off vcmo, probably from leakage through the 1 Gohm (a guess
+  that no run checked). With 100 Mohm the output sits 1.8 to 11.8 mV off, and the
+  impedance at 50 MHz at ``slow_hot`` moved by less than 0.3 %.
 * The planted fault ``opamp_slow_miller`` did not apply in the first clean-clone run of
   ``.ci/run`` ("1 out of 1 hunk FAILED"), because a comment on the nulling resistor changed
   after the patch was written. The patch was written again, and ``tests/test_faults.py``

@@ -16,9 +16,6 @@ START = 1e-9
 TAP = 5e-9
 STOP = 300e-9
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
-
-
 @pytest.fixture
 def folder(tmp_path, monkeypatch):
     """Run folder in a copy of the project whose path has capitals, as a clone under such a folder"""
