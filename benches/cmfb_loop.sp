@@ -17,7 +17,7 @@ xbias ibias ib_gm ib_op0 ib_op1 ib_op2 ib_op3 ib_cmfb vgnd vcmo vdd_bias 0 bias
 vcm cm 0 dc {2*vdd/3} pwl(0 0 0.5u {2*vdd/3})
 rsp cm ifp 50
 rsn cm ifn 50
-xgm ifp ifn outp outn vctl ib_gm vdd_gm 0 gm
+xgm ifp ifn outp outn vctl ib_gm xp xn xp xn vdd_gm 0 gm
 
 * hold the steering switches in the averaged state, outp to I+ and Q+, outn to I- and Q-
 xsw0 outp vdd sip 0 sg13_lv_nmos w=20u l=0.13u ng=4

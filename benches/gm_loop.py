@@ -33,13 +33,13 @@ def side_loop_gain(folder, side):
 def main():
     folder = os.environ["SIGNOFF_DIR"]
 
-    # check the assembled parts sit where the whole block does
+    # check the opened block sits where the closed one does
     levels = records.read_levels(os.path.join(folder, "loop_op.txt"), strict=False)
     for side in SIDES:
-        probed, whole = levels[f"v(x{side})"], levels[f"v(xref.x{side})"]
+        probed, closed = levels[f"v(x{side})"], levels[f"v(refx{side})"]
         print(f"x_level_{side}_v = {probed:.4f}")
-        if abs(probed - whole) > MATCH_V:
-            sys.exit(f"gm_loop: x{side} at {probed:.4f} V but {whole:.4f} V in the whole block")
+        if abs(probed - closed) > MATCH_V:
+            sys.exit(f"gm_loop: x{side} at {probed:.4f} V opened but {closed:.4f} V closed")
 
     margins = []
     for side in SIDES:

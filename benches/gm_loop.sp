@@ -9,13 +9,12 @@ vctl vctl 0 {0.5*vdd}
 rsp cm ifp 50
 rsn cm ifn 50
 
-* transconductor, built from its parts so the loop can be opened at x
-xbias ib vref vbn vbt vdd vss gm_bias
-xsidep ifp outp sensep xp vref vbn vbt vctl vdd vss gm_side
-xsiden ifn outn sensen xn vref vbn vbt vctl vdd vss gm_side
+* transconductor with its local loops opened at its sense pins
+xdut ifp ifn outp outn vctl ib xp xn sensep sensen vdd vss gm
 
-* the whole block beside it, to show the parts are wired as in gm
-xref ifp ifn refp refn vctl ibref vdd vss gm
+* the same block with its loops closed, as in the sampler, to show the
+* opening does not move the operating point
+xref ifp ifn refp refn vctl ibref refxp refxn refxp refxn vdd vss gm
 xswrp refp vdd sump vss sg13_lv_nmos w=20u l=0.13u ng=4
 xswrn refn vdd sumn vss sg13_lv_nmos w=20u l=0.13u ng=4
 
@@ -34,7 +33,7 @@ vsumn sumn 0 {vdd/3}
 .control
 * record the operating point of both builds
 op
-print v(xp) v(xn) v(xref.xp) v(xref.xn) > loop_op.txt
+print v(xp) v(xn) v(refxp) v(refxn) > loop_op.txt
 
 * side p, voltage then current injection
 alter vinjp acmag=1

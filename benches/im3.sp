@@ -13,7 +13,7 @@ vtone2n tonen srcn dc 0 sin(0 -50m 51meg 0 0 0)
 rsp tonep ifp 50
 rsn tonen ifn 50
 
-xdut ifp ifn outp outn vctl ib vdd vss gm
+xdut ifp ifn outp outn vctl ib xp xn xp xn vdd vss gm
 
 * on steering switches into held summing nodes
 xswp outp vdd sump vss sg13_lv_nmos w=20u l=0.13u ng=4
@@ -69,7 +69,7 @@ let slope_us = 0.5e6 * ($iup - sum) / 0.02
 echo dout_dvctl_us = $&slope_us
 alter vctl dc = $vhigh
 op
-echo x_level_v = $&v(xdut.xp)
+echo x_level_v = $&v(xp)
 
 * two tones, 1 us of whole periods after 0.2 us
 tran 10p 1.2u 0 20p

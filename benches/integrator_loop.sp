@@ -8,7 +8,7 @@ xbias ibias ib_gm ib_op0 ib_op1 ib_op2 ib_op3 ib_cmfb vgnd vcmo vdd 0 bias
 vcm cm 0 {2*vdd/3}
 rsp cm ifp 50
 rsn cm ifn 50
-xgm ifp ifn outp outn vctl ib_gm vdd 0 gm
+xgm ifp ifn outp outn vctl ib_gm xp xn xp xn vdd 0 gm
 * The control section sets vctl for no common-mode current into I, as the CMFB does
 * in operation; a bench source keeps the operating point solvable at every corner.
 vctl vctl 0 {0.5*vdd}

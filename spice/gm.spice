@@ -1,9 +1,12 @@
 * gm transconductor
+* The held nodes xp, xn and the local amplifiers' sense inputs sensep, sensen
+* are ports, joined outside the cell, so that a bench can open the local loop
+* at pins of the whole (drawn) cell.
 
-.subckt gm ifp ifn outp outn vctl ib vdd vss
+.subckt gm ifp ifn outp outn vctl ib xp xn sensep sensen vdd vss
 xbias ib vref vbn vbt vdd vss gm_bias
-xsidep ifp outp xp xp vref vbn vbt vctl vdd vss gm_side
-xsiden ifn outn xn xn vref vbn vbt vctl vdd vss gm_side
+xsidep ifp outp sensep xp vref vbn vbt vctl vdd vss gm_side
+xsiden ifn outn sensen xn vref vbn vbt vctl vdd vss gm_side
 .ends gm
 
 .subckt gm_bias ib vref vbn vbt vdd vss

@@ -6,8 +6,8 @@
 * bias and references
 Xbias ibias ib_gm ib_op0 ib_op1 ib_op2 ib_op3 ib_cmfb vgnd vcmo vdd vss bias
 
-* transconductor
-Xgm ifp ifn outp outn vctl ib_gm vdd vss gm
+* transconductor, each local amplifier sensing its own held node
+Xgm ifp ifn outp outn vctl ib_gm xp xn xp xn vdd vss gm
 
 * steering gate and trim select drivers
 Xphdrv ph0 ph1 ph2 ph3 trim0 trim1 trim2 trim3 g0 g1 g2 g3 ts0 ts1 ts2 ts3 tsb0 tsb1 tsb2 tsb3

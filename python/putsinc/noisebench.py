@@ -44,7 +44,7 @@ Ep ifp_src cm diff 0 0.5
 En ifn_src cm diff 0 -0.5
 Rp ifp_src ifp 50
 Rn ifn_src ifn 50
-Xgm ifp ifn outp outn vctl ib_gm vdd 0 gm
+Xgm ifp ifn outp outn vctl ib_gm xp xn xp xn vdd 0 gm
 Xswp outp vdd sense_p 0 sg13_lv_nmos w=20u l=0.13u ng=4
 Xswn outn vdd sense_n 0 sg13_lv_nmos w=20u l=0.13u ng=4
 Rsense_p sense_p held_p 10 noisy=0
