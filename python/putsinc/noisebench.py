@@ -19,17 +19,27 @@ FIGURES = ("gm_density", "opamp_density", "dump_current", "rppd_density", "rppd_
 
 
 def rppd_geometry():
-    """Width and length of the transconductor's input resistor, from its netlist"""
+    """Width and length of each series segment of the transconductor's input resistor"""
+    segments = []
     for line in subckt_lines(os.path.join(ROOT, "spice", "gm.spice"), "gm_side"):
         words = line.split()
-        if "rppd" in words:
+        if words and words[0].lower().startswith("xrin") and "rppd" in words:
             params = dict(word.split("=", 1) for word in words if "=" in word)
-            return params["w"], params["l"]
-    raise ValueError("the transconductor has no rppd input resistor")
+            segments.append((params["w"], params["l"]))
+    if not segments:
+        raise ValueError("the transconductor has no rppd input resistor")
+    return segments
+
+
+def resistor_chain(name, start, end, segments):
+    """Series rppd segments from start to end, as the input resistor is built"""
+    nodes = [start] + [f"{name}_{k}" for k in range(1, len(segments))] + [end]
+    return "\n".join(f"X{name}{k} {nodes[k]} {nodes[k + 1]} 0 rppd w={w} l={l}"
+                     for k, (w, l) in enumerate(segments))
 
 
 def deck_text(header, netlist):
-    width, length = rppd_geometry()
+    segments = rppd_geometry()
     return f"""* noise bench
 .include {header}
 .include {netlist}
@@ -73,10 +83,10 @@ Xpath path_inp path_inn path_dump path_out path_held path_held path_held
 
 * input resistor alone, for its noise and its value
 Vres res_in 0 dc 0 ac 1
-Xres res_in res_out 0 rppd w={width} l={length}
+{resistor_chain('res', 'res_in', 'res_out', segments)}
 Rres_load res_out 0 1e9 noisy=0
 Vres_dc res_dc 0 0.1
-Xres_dc res_dc 0 0 rppd w={width} l={length}
+{resistor_chain('res_dc', 'res_dc', '0', segments)}
 
 .options method=gear reltol=1e-4
 .control
