@@ -12,7 +12,7 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: venv core opamp cosim flow logic model test sampler signoff tables bench qphase production production-slow running crossings sampler-crossings gds layout plots datasheet clean
+.PHONY: venv core opamp gm cosim flow logic model test sampler signoff tables bench qphase production production-slow running crossings sampler-crossings gds layout plots datasheet clean
 
 venv: $(VENV)/done
 
@@ -42,22 +42,22 @@ logic: venv
 	$(PYTHON) tb/run.py
 
 # real-number model against the transistors at one corner: make model CORNER=slow
-model: cosim core opamp
+model: cosim core opamp gm
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # whole sampler at the typical corner, with the environment, the phase generator and the
 # drawn core and opamp made first where they are missing
-sampler: cosim core opamp
+sampler: cosim core opamp gm
 	signoff sim $(CONFIG) sampler --corner tt
 
 # one bench at one corner: make bench BENCH=im3 CORNER=slow
 BENCH ?= sampler
 CORNER ?= tt
-bench: cosim core opamp
+bench: cosim core opamp gm
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # whole sign-off run
-signoff: cosim core opamp
+signoff: cosim core opamp gm
 	signoff run $(CONFIG)
 
 # gm/ID tables, committed as generated files
@@ -76,13 +76,16 @@ gds: venv
 	mkdir -p build/layout
 	$(KLAYOUT) -zz -r layout/pcells.py -rd out=build/layout/pcells.gds
 	$(PYTHON) layout/core.py build/layout/pcells.gds build/layout
-	$(KLAYOUT) -zz -r layout/opamp_pcells.py -rd out=build/layout/opamp_pcells.gds
+	$(KLAYOUT) -zz -r layout/row_pcells.py -rd table=layout/opamp.py -rd out=build/layout/opamp_pcells.gds
 	$(PYTHON) layout/opamp.py build/layout/opamp_pcells.gds build/layout spice/opamp.spice
+	$(KLAYOUT) -zz -r layout/row_pcells.py -rd table=layout/gm.py -rd out=build/layout/gm_pcells.gds
+	$(PYTHON) layout/gm.py build/layout/gm_pcells.gds build/layout spice/gm.spice
 
 layout: gds
-	signoff extract layout/magic.toml core opamp
+	signoff extract layout/magic.toml core opamp gm
 	$(PYTHON) -m putsinc.fingers build/extracted/core.spice build/layout/core.spice
 	$(PYTHON) -m putsinc.fingers build/extracted/opamp.spice build/layout/opamp.spice spice/opamp.spice
+	$(PYTHON) -m putsinc.fingers build/extracted/gm.spice build/layout/gm.spice
 
 # the extracted core that every bench simulates, drawn when it is missing or older than its sources
 core: build/layout/core.spice
@@ -94,7 +97,14 @@ build/layout/core.spice: layout/pcells.py layout/cells.py layout/core.py layout/
 # the extracted opamp, drawn the same way
 opamp: build/layout/opamp.spice
 
-build/layout/opamp.spice: layout/opamp_pcells.py layout/opamp.py layout/magic.toml spice/opamp.spice \
+build/layout/opamp.spice: layout/row_pcells.py layout/rows.py layout/opamp.py layout/magic.toml spice/opamp.spice \
+		python/putsinc/fingers.py
+	$(MAKE) layout
+
+# the extracted transconductor, drawn the same way
+gm: build/layout/gm.spice
+
+build/layout/gm.spice: layout/row_pcells.py layout/rows.py layout/gm.py layout/magic.toml spice/gm.spice \
 		python/putsinc/fingers.py
 	$(MAKE) layout
 
@@ -117,12 +127,12 @@ clean:
 	rm -rf build
 
 # trim test with a planted Q-phase lengthening of each sign, about two CPU hours
-qphase: cosim core opamp
+qphase: cosim core opamp gm
 	$(PYTHON) benches/qphase.py
 
 # production trim on the transistors with a planted Q-phase change of each sign, 68 CPU
 # minutes for both signs on commit e50004a, with at most three ngspice runs at once
-production: cosim core opamp
+production: cosim core opamp gm
 	signoff sim benches/production.toml production --corner tt --samples 0 --at=q_stretch=1e-10 \
 		--out build/production/plus
 	signoff sim benches/production.toml production --corner tt --samples 0 --at=q_stretch=-1e-10 \
@@ -131,12 +141,12 @@ production: cosim core opamp
 
 # the same procedure at slow on the first two mismatch seeds, with no planted change,
 # six ngspice runs at once
-production-slow: cosim core opamp
+production-slow: cosim core opamp gm
 	signoff sim benches/production.toml production --corner slow --samples 2 -j 2 \
 		--out build/production/slow
 
 # 100 windows of the running sampler from a settled start, about an hour of CPU
-running: cosim core opamp
+running: cosim core opamp gm
 	signoff sim benches/running.toml running --corner $(CORNER) --out build/running_$(CORNER)
 
 # sampler at the eight crossings of process, supply and temperature and at slow_hot (wcs
@@ -145,14 +155,14 @@ running: cosim core opamp
 SAMPLER_CROSSINGS = slow_hot ss_cold ss_low_hot ss_high_cold ss_high_hot ff_low_cold ff_low_hot \
 	ff_high_cold ff_high_hot
 JOBS ?= 2
-sampler-crossings: cosim core opamp
+sampler-crossings: cosim core opamp gm
 	printf '%s\n' $(SAMPLER_CROSSINGS) | xargs -P $(JOBS) -I CORNER \
 		signoff sim benches/crossings.toml sampler --corner CORNER -j 1 --out build/crossings/sampler_CORNER
 
 # block benches and alias at the crossings of the operating ranges, outside CI
 CROSSINGS = ss_cold ff_hot_low ss_bcs_low ss_bcs_high ff_wcs_low ff_wcs_high
 CROSSING_BENCHES = im3 gm_loop phdrv trimslice integrator_loop cmfb_loop rotswitch noise alias
-crossings: cosim core opamp
+crossings: cosim core opamp gm
 	status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		signoff sim benches/crossings.toml $$bench --corner $$corner -j 1 \
 			--out build/crossings/$${bench}_$$corner || status=1; \

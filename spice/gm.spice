@@ -26,13 +26,15 @@ xmtd vbt vbt vss vss sg13_lv_nmos w=1.62u l=0.5u   ; gm/ID 12, Vdsat 0.15 V for 
 * sink bias from a replica
 * rrep holds two thirds of the supply as the top resistors do, so the
 * sinks follow their current over supply, temperature and corner.
-xrrep1 vdd rep1 vss rppd w=1u l=51.32u            ; 40 kohm in three equal straight segments,
-xrrep2 rep1 rep2 vss rppd w=1u l=51.32u           ; 2.5 x top resistor, 20 uA
-xrrep3 rep2 rep vss rppd w=1u l=51.32u
+xrrep1 vdd rep1 vss rppd w=1u l=30.68u            ; 40 kohm, 2.5 x top resistor, 20 uA, from five
+xrrep2 rep1 rep2 vss rppd w=1u l=30.68u           ; of the top resistor's units, so the ratio holds
+xrrep3 rep2 rep3 vss rppd w=1u l=30.68u           ; over the ends' resistance too
+xrrep4 rep3 rep4 vss rppd w=1u l=30.68u
+xrrep5 rep4 rep vss rppd w=1u l=30.68u
 xmr rep vbn vss vss sg13_lv_nmos w=0.56u l=1u m=2  ; same unit and Vds as the output sink
 xmrt rtail ib vdd vdd sg13_lv_pmos w=3.97u l=0.5u  ; 10 uA tail, copy of the diode
-xmr1 rdiode rep rtail vdd sg13_lv_pmos w=17u l=1u  ; gm/ID 18, weak inversion for tail headroom at vdd/3
-xmr2 vbn third rtail vdd sg13_lv_pmos w=17u l=1u   ; matched to xmr1
+xmr1 rdiode rep rtail vdd sg13_lv_pmos w=17u l=1u ng=4  ; gm/ID 18, weak inversion for tail headroom at vdd/3
+xmr2 vbn third rtail vdd sg13_lv_pmos w=17u l=1u ng=4   ; matched to xmr1, four fingers to keep the row low
 xmr3 rdiode rdiode vss vss sg13_lv_nmos w=1.75u l=2u   ; long L for gain, loop offset under 6 mV
 xmr4 vbn rdiode vss vss sg13_lv_nmos w=1.75u l=2u      ; matched to xmr3
 xcn vbn vss cap_cmim w=26u l=26u                   ; 1 pF, dominant pole of the replica loop
@@ -41,7 +43,8 @@ xcn vbn vss cap_cmim w=26u l=26u                   ; 1 pF, dominant pole of the 
 .subckt gm_side in out sense x vref vbn vbt vctl vdd vss
 xrin1 in mid vss rppd w=1u l=10.59u               ; 5.6 kohm in two, sets 14 dB of conversion gain at tt;
 xrin2 mid x vss rppd w=1u l=10.59u                ; halves interleave with the other side's
-xrtop vdd x vss rppd w=1u l=61.64u                 ; 16 kohm, 25 uA at vdd/3, quieter than a PMOS source
+xrtop1 vdd top vss rppd w=1u l=30.68u             ; 16 kohm in two units, 25 uA at vdd/3,
+xrtop2 top x vss rppd w=1u l=30.68u               ; quieter than a PMOS source
 xmcg out gate x x sg13_lv_pmos w=38u l=0.25u ng=8  ; gm/ID 20, low Vsg keeps gate above 0.2 V at slow
 
 * amplifier holding x at vref

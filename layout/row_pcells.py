@@ -1,4 +1,5 @@
-"""Unit cells of the drawn opamp"""
+"""Unit cells of a block drawn in rows (layout/rows.py): one finger of each transistor size,
+each resistor and each capacitor, from the device table of the block's script"""
 
 import ast
 
@@ -16,7 +17,7 @@ def unit_name(kind, width, length):
     return f"{kind}_{round(width * 1000)}_{round(length * 1000)}"
 
 
-# read the size table of the opamp script, so that sizes live in one place
+# read the size table of the block's script, so that sizes live in one place
 table = globals().get("table", "layout/opamp.py")
 with open(table) as handle:
     tree = ast.parse(handle.read())
@@ -29,8 +30,8 @@ for name, (kind, pins, width, length, fingers) in devices.items():
     if kind in ("pmos", "nmos"):
         finger = width / fingers
         units[unit_name(kind, finger, length)] = (kind, {"w": f"{finger:.3f}u", "l": f"{length}u", "ng": 1})
-    elif kind == "rppd":
-        units[name.lower()] = ("rppd", {"w": f"{width}u", "l": f"{length}u"})
+    elif kind in ("rppd", "rhigh"):
+        units[name.lower()] = (kind, {"w": f"{width}u", "l": f"{length}u"})
     elif kind == "cmim":
         units[name.lower()] = ("cmim", {"w": f"{width}u", "l": f"{length}u"})
 for name, pcell, params in TIES:
@@ -44,15 +45,15 @@ ly.technology_name = "sg13g2"
 for name, (pcell, params) in units.items():
     variant = ly.create_cell(pcell, "SG13_dev", params)
     if variant is None:
-        raise SystemExit(f"opamp_pcells: the kit has no PCell {pcell}")
+        raise SystemExit(f"row_pcells: the kit has no PCell {pcell}")
     unit = ly.create_cell(name)
     unit.insert(pya.CellInstArray(variant.cell_index(), pya.Trans()))
     unit.flatten(True)
-    print(f"opamp_pcells: {name} {unit.bbox()}")
+    print(f"row_pcells: {name} {unit.bbox()}")
 
 # keep only the named units
 for cell in list(ly.each_cell()):
     if cell.name not in units:
         ly.delete_cell(cell.cell_index())
 ly.write(out)
-print(f"opamp_pcells: wrote {out}")
+print(f"row_pcells: wrote {out}")
