@@ -108,19 +108,21 @@ build/layout/gm.spice: layout/row_pcells.py layout/rows.py layout/gm.py layout/m
 		python/putsinc/fingers.py
 	$(MAKE) layout
 
-# datasheet pictures of the drawn core and opamp and of the last signoff run; VALUES may list
+# datasheet pictures of the drawn core, opamp and transconductor and of the last signoff run; VALUES may list
 # more values.csv files, such as a bench run again with signoff sim
 VALUES ?= build/signoff/putsinc/spec/values.csv
 plots: venv
 	$(KLAYOUT) -zz -r layout/plot.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png
 	$(KLAYOUT) -zz -r layout/plot.py -rd gds=build/layout/opamp.gds -rd png=doc/opamp_layout.png
+	$(KLAYOUT) -zz -r layout/plot.py -rd gds=build/layout/gm.gds -rd png=doc/gm_layout.png
 	$(PYTHON) -m putsinc.plots $(subst $(space),$(comma),$(strip $(VALUES))) doc build/layout/core.spice
 
 # datasheet table of figures from the last whole signoff runs
 RUN ?= the last whole signoff run
 datasheet: venv
-	$(PYTHON) -m putsinc.datasheet --config $(CONFIG) --config signoff/core.toml \
+	$(PYTHON) -m putsinc.datasheet --config $(CONFIG) --config signoff/core.toml --config signoff/gm.toml \
 		$(foreach file,$(VALUES),--values $(file)) --values build/signoff/core/spec/values.csv \
+		--values build/signoff/gm/spec/values.csv \
 		--run "$(RUN)" --out doc/datasheet_figures.rst
 
 clean:

@@ -40,7 +40,7 @@ def test_table_holds_each_corner_and_the_seed_range(tmp_path):
     print(text)
     assert status == 0
     assert "at least 30 dB" in text
-    assert "extracted core and opamp, other blocks schematic" in text
+    assert "extracted core, opamp and gm, other blocks schematic" in text
     assert "(3 seeds)" in text
     assert "no figure" not in text
 

@@ -134,7 +134,7 @@ def write_side(folder, side, dc_gain):
 
 def write_levels(folder, offset=0.0):
     (folder / "loop_op.txt").write_text(
-        f"v(xp) = 0.7971\nv(xn) = 0.7972\nv(xref.xp) = {0.7971 + offset}\nv(xref.xn) = 0.7972\n")
+        f"v(xp) = 0.7971\nv(xn) = 0.7972\nv(refxp) = {0.7971 + offset}\nv(refxn) = 0.7972\n")
 
 
 def run_post(folder):

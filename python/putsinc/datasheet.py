@@ -11,9 +11,13 @@ CORNERS = ("tt", "slow", "fast")
 # benches whose circuit holds a drawn block
 WITH_CORE = {"sampler", "imagetrim", "alias", "phdrv", "rotswitch", "trimslice", "noise", "model", "integrator_loop"}
 WITH_OPAMP = {"sampler", "imagetrim", "alias", "noise", "model", "integrator_loop", "cmfb_loop"}
+WITH_GM = {"sampler", "imagetrim", "alias", "noise", "model", "integrator_loop", "cmfb_loop"}
 NO_CORNER = {"logic", "flow"}
 LEVELS = {
     "coreslice": "extracted core alone",
+    "im3": "extracted gm alone",
+    "gm_loop": "extracted gm alone",
+    "opamp_speed": "extracted opamp alone",
     "model": "model, parameters from block runs",
     "logic": "logic in Icarus",
     "flow": "routed logic, OpenROAD",
@@ -91,9 +95,11 @@ def level_text(figure):
     bench = figure.split(".", 1)[0]
     if bench in LEVELS:
         return LEVELS[bench]
-    drawn = [block for block, benches in (("core", WITH_CORE), ("opamp", WITH_OPAMP)) if bench in benches]
+    drawn = [block for block, benches in (("core", WITH_CORE), ("opamp", WITH_OPAMP), ("gm", WITH_GM))
+             if bench in benches]
     if drawn:
-        return f"extracted {' and '.join(drawn)}, other blocks schematic"
+        names = drawn[0] if len(drawn) == 1 else f"{', '.join(drawn[:-1])} and {drawn[-1]}"
+        return f"extracted {names}, other blocks schematic"
     return "schematic, no drawn block"
 
 
