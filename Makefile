@@ -46,7 +46,7 @@ model: cosim core opamp gm
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # whole sampler at the typical corner, with the environment, the phase generator and the
-# drawn core and opamp made first where they are missing
+# drawn core, opamp and transconductor made first where they are missing
 sampler: cosim core opamp gm
 	signoff sim $(CONFIG) sampler --corner tt
 
@@ -64,7 +64,7 @@ signoff: cosim core opamp gm
 tables: venv
 	$(PYTHON) -m putsinc.gmid
 
-# drawn core and opamp: kit PCells through KLayout, placement and routing in gdstk,
+# drawn core, opamp and transconductor: kit PCells through KLayout, placement and routing in gdstk,
 # then Magic's extraction with each transistor's fingers merged back into one device
 KLAYOUT_PATH ?= $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH

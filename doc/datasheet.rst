@@ -32,9 +32,9 @@ Block diagram
 
 Every analog block is a hand-written SPICE subcircuit under ``spice/``, and
 ``spice/sampler.spice`` connects them. ``phasegen`` is synthesisable SystemVerilog
-(``rtl/phasegen.sv``). The core, which holds every matching-critical device, and the
-integrator opamp are drawn (``layout/``), and every bench simulates their extractions. The
-other blocks are not drawn yet and are simulated as schematics.
+(``rtl/phasegen.sv``). The core, which holds every matching-critical device, the
+integrator opamp and the transconductor are drawn (``layout/``), and every bench simulates
+their extractions. The other blocks are not drawn yet and are simulated as schematics.
 
 Pins
 ----
@@ -195,8 +195,10 @@ Performance
 
 The table below holds every row of the specification and every row of the project's own,
 with its limit and the figure at each corner. The netlist column says what the bench
-simulated: the extracted core and opamp with the other blocks as schematics, a block's
-schematic alone, the real-number model, or the logic. The drawn opamp's own row,
+simulated: the extracted core, opamp and transconductor with the other blocks as
+schematics, a drawn block alone, the real-number model, or the logic. The drawn
+transconductor's own row, ``gm_im3`` of ``signoff/gm.toml``, is in the table. The drawn
+opamp's own row,
 ``integrator_speed`` of ``signoff/opamp.toml``, read 37.5, 33.0 and 40.2 ohm at tt, slow and
 fast and 48.9 ohm at ss, 1.08 V, 85 C with wcs passives in the same run, against at most 60
 ohm. Image rejection rows are judged on three fixed
@@ -394,11 +396,18 @@ core, and the points from the transistors.
    tail, input pair, mirror, cascodes and folding sinks in the middle, and the second
    stage with the Miller capacitor above it and the nulling resistor below it on the right.
 
+.. figure:: gm_layout.png
+
+   The drawn transconductor, 178.3 by 110.3 um. Side p's column on the left and side n's,
+   its mirror image, on the right; between them the top resistors, the interleaved input
+   resistor halves and the interleaved output sinks; the replica bias and its capacitors
+   apart on the right.
+
 Rerunning the figures
 ---------------------
 
-``make layout`` draws and extracts the core and the opamp, ``signoff run
-signoff/putsinc.toml``, ``signoff run signoff/core.toml`` and ``signoff run
-signoff/opamp.toml`` run every bench at every corner, ``make plots`` draws the
+``make layout`` draws and extracts the core, the opamp and the transconductor, ``signoff
+run signoff/putsinc.toml``, ``signoff run signoff/core.toml``, ``signoff run
+signoff/opamp.toml`` and ``signoff run signoff/gm.toml`` run every bench at every corner, ``make plots`` draws the
 plots from those runs and ``make datasheet`` writes the table above. ``make bench
 BENCH=NAME CORNER=slow`` runs one bench at one corner.

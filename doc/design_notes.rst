@@ -2314,3 +2314,173 @@ against 3941 ns with the opamp of commit 534c0e3 in the design review's run, so 
 opamp did not shorten it. The least running image rejection, 53.9 dB at ``ff_low_cold``,
 is nearest its 50 dB. The nine runs took 44 to 47 minutes of wall time each, with twelve
 ngspice runs at once on 8 cores.
+
+Drawn transconductor
+--------------------
+
+Local loop at pins
+~~~~~~~~~~~~~~~~~~
+
+An extraction is one flat subcircuit, so ``gm_loop``, which built the transconductor from
+``gm_side`` and ``gm_bias`` to break each local loop, could not run on a drawn ``gm``. The
+local amplifiers' sense inputs became ports of ``gm`` (``sensep``, ``sensen``) beside the
+held nodes (``xp``, ``xn``), ``sampler.spice`` and every deck that holds the whole cell join
+them, and ``gm_loop`` opens each loop between those pins of one whole cell, with a second
+cell closed beside it to show that the opening does not move the operating point. On the
+schematic the new bench read what the old one did, to the printed digit (``signoff sim
+signoff/putsinc.toml gm_loop --corner NAME``, old commit c90785e and new commit 59bd540):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow
+     - fast
+   * - parts of ``gm`` (before): margin (deg), crossover (MHz)
+     - 68.03, 528.1
+     - 64.74, 542.8
+     - 70.42, 523.0
+   * - whole ``gm`` opened at pins (after)
+     - 68.03, 528.1
+     - 64.74, 542.8
+     - 70.42, 523.0
+
+Resistors for drawing
+~~~~~~~~~~~~~~~~~~~~~
+
+Three changes to ``spice/gm.spice`` came before the drawing, checked on the schematic at
+tt with ``im3``, ``gm_loop`` and ``noise`` (the first alone, the second and third
+together):
+
+* The input resistor of each side is two series halves of 10.59 um (5.58 kohm in all, as
+  the 21.45 um resistor), so that the halves of the two sides interleave. Two parallel units
+  of 43.17 um (``m=2``) were tried first and moved ``gm_phase_margin`` at tt from 68.03 to
+  67.14 deg; the series halves read 68.10 deg. The kit's rppd model puts half of each
+  unit's area and perimeter capacitance on each end, which would put twice the capacitance
+  on ``x`` with the long parallel units and half with the halves; no run isolated that
+  cause.
+* The top resistor is two units of 30.68 um (7.95 kohm each) and the replica resistor five
+  of the same unit, so that the replica's 2.5 ratio holds over the units' end resistance and
+  the rows stay 31 um tall. The first drawing, with the 61.64 um top resistor and the
+  replica in three straight 51.32 um segments, was 173.5 by 170.2 um; this one is 178.3 by
+  110.3 um.
+* The replica loop's matched PMOS pair (``xmr1``, ``xmr2``, 17/1 um) has four fingers, so
+  that its row is 4.25 um tall rather than 17 um.
+
+With all three, the schematic read IM3 -54.96, -54.28 and -55.19 dBc at tt, slow and
+fast (-54.95, -54.27 and -55.17 dBc before, in the ``.ci/run`` of commit bb710aa),
+``gm_phase_margin`` 68.31, 65.04 and 70.68 deg (68.03, 64.74 and 70.42 before) and a
+dynamic range at 85 C of 71.99 and 72.66 dB at tt and slow, as before.
+
+Design failures
+~~~~~~~~~~~~~~~
+
+* The first DRC of the drawn transconductor found 11 markers of V1.c1 (Metal1 endcap of
+  Via1). Ten stood at the top of source and drain via columns in the common-gate rows: the
+  Metal1 around a column ended 0.05 um past its cuts before snapping to the 5 nm grid, and
+  0.045 um after it (-4.935 um snapped to -4.94, read from the drawn polygons). The rows
+  now draw 0.06 um. This changed 208 Metal1 shapes of the opamp and nothing else in it; the
+  opamp passes DRC and LVS with them.
+* The eleventh stood at the top gate bar of ``xmr1``/``xmr2``. The bar and the gate line
+  were level, but the script compared their heights exactly, read 4.8 against
+  4.800000000000001 um (a copy of the script printed both), and drew a drop whose Metal1
+  enclosed the via by 0.035 um on three sides. The heights are now compared within 1e-6 um;
+  the same copy found no other such case in the transconductor or the opamp.
+
+Schematic and extracted
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from the whole run of ``.ci/run`` on a clean clone of commit a349e75
+pinned to two cores (extracted transconductor, with the extracted core and opamp) and from
+``signoff sim signoff/putsinc.toml BENCH --corner NAME`` on the same sources with the
+transconductor's layout key taken out (schematic transconductor, extracted core and
+opamp). ``im3`` and ``gm_loop`` hold the transconductor alone, ``sampler`` and ``noise``
+the whole sampler.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Transconductor
+     - tt
+     - slow
+     - fast
+   * - ``im3_dbc`` (``im3``)
+     - schematic
+     - -54.96
+     - -54.28
+     - -55.19
+   * -
+     - extracted
+     - -55.61
+     - -55.08
+     - -55.69
+   * - ``gain_db`` (``sampler``)
+     - schematic
+     - 14.125
+     - 12.673
+     - 15.712
+   * -
+     - extracted
+     - 14.127
+     - 12.675
+     - 15.714
+   * - ``gm_phase_margin`` (deg), crossover (MHz)
+     - schematic
+     - 68.31, 528.4
+     - 65.04, 543.1
+     - 70.68, 523.4
+   * -
+     - extracted
+     - 65.97, 519.7
+     - 62.71, 534.3
+     - 68.42, 514.9
+   * - ``dr_db`` at 85 C (``noise``)
+     - schematic
+     - 71.99
+     - 72.66
+     - 71.31
+   * -
+     - extracted
+     - 72.00
+     - 72.67
+     - 71.31
+
+Drawing costs the local loops 2.3 to 2.4 degrees of margin and moves their crossover down
+by 1.6 %; no run separated the nodes whose capacitance does it. IM3 improves by 0.5 to
+0.8 dB, which was not traced either. Gain and dynamic range move by 0.01 dB or less. Side
+n's loop reads 0.12 to 0.14 degree more margin than side p's, whose held node carries 0.6
+fF more wiring. The wiring of the
+extraction (``python -m putsinc.wiring build/layout/gm.spice NET ...``) is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring (fF)
+   * - ``xp``, ``xn`` (held nodes)
+     - 15.8, 15.2
+   * - ``xsidep_gate``, ``xsiden_gate`` (cascode gates)
+     - 11.5, 11.5
+   * - ``outp``, ``outn`` (outputs)
+     - 15.2, 15.8
+   * - ``sensep``, ``sensen`` (sense inputs, joined to ``xp``, ``xn`` in the sampler)
+     - 7.4, 7.4
+   * - all nets
+     - 456.8
+
+The image rejection rows judge three mismatch seeds at each corner, and their figures moved
+with each change of the netlist's devices while the figures without mismatch did not. At
+tt they read 62.52 to 74.64 dB in the run of commit bb710aa, 59.64 to 66.69 dB with this
+change's schematic transconductor (``signoff sim signoff/putsinc.toml imagetrim --corner
+tt`` without its layout key) and 61.05 to 71.30 dB with it drawn, while ``pins_image`` read
+56.38, 56.37 and 56.39 dB. That fits the draws being dealt anew when resistors are split
+and fingers merged; no run followed one draw through. The least figure over the corners is
+57.76 dB (fast, seed 2), against 35 dB.
+
+``signoff run signoff/gm.toml`` took 2.6 minutes in that run: 13 s of DRC, 70 s for
+``im3`` at three corners and 69 s for the planted fault ``gm_tail_multiplier``, which
+draws the layout again. The whole ``.ci/run`` took 82.6 minutes of wall time and 160 CPU
+minutes, against 91.0 and 178 for commit bb710aa, each with a second clone's CI beside it
+on two other cores; the difference was not traced.

@@ -11,7 +11,8 @@ which added rows 18 to 21. The drawn and extracted core was then run from a clea
 and read as a design, which added rows 22 to 24. The faster opamp that row 24 asked for changed the plan, and a
 reader who saw only the specification and the changed plan reviewed it, which added rows
 25 to 32. The landed faster opamp was then run from clean clones and read as a design,
-which added rows 33 to 35. Each row below gives the failing case, its severity, the fix
+which added rows 33 to 35. Row 36 is the part on the transconductor of a finding made when
+the drawing of the remaining blocks was planned. Each row below gives the failing case, its severity, the fix
 that the design carries, and the test or run in this project that covers it.
 
 .. list-table::
@@ -343,3 +344,20 @@ that the design carries, and the test or run in this project that covers it.
        slow, fast and ``slow_hot`` (48.9 ohm at most, against 60), with the planted fault
        ``opamp_slow_miller``. The drawn opamp adds 22.3 fF to ``o1`` and lowers the
        integrator loop's margin by 1.5 to 2.2 degrees (design notes, drawn opamp).
+   * - 36. An extraction is one flat subcircuit. ``gm_loop`` built the transconductor from
+       ``gm_side`` and ``gm_bias`` to open its local loops, so once ``gm`` is drawn the
+       bench either errors or, with ``spice/gm.spice`` included, simulates the schematic
+       sides while ``gm_phase_margin`` still passes.
+     - serious
+     - The local amplifiers' sense inputs are ports of ``gm`` (``sensep``, ``sensen``,
+       beside the held nodes ``xp``, ``xn``), joined in ``sampler.spice``, and
+       ``gm_loop`` opens each loop between those pins of the whole cell. A test fails any
+       bench deck that instantiates a subcircuit defined inside a drawn cell's file.
+     - ``tests/test_drawn.py``, with the planted deck ``tests/cases/deck_inner_subckt.sp``
+       (the same check finds the three part instances of the former ``gm_loop`` deck). On
+       the schematic the opened
+       cell reads the margin and crossover of the former bench exactly (68.03 deg at 528.1
+       MHz at tt, 64.74 at 542.8 at slow, 70.42 at 523.0 at fast). ``gm_loop`` on the
+       extracted transconductor in the ``.ci/run`` of commit a349e75: 65.97 deg at 519.7 MHz at
+       tt, 62.71 at 534.3 at slow and 68.42 at 514.9 at fast (design notes, drawn
+       transconductor).

@@ -1,12 +1,4 @@
-"""Drawn transconductor of putsinc
-
-The two sides are mirror images about the block's axis: side p's column on the left, side n's
-drawn mirrored on the right, and between them the resistors and output sinks that the sides
-share rows in. The input resistors' halves interleave, p and n, between dummy segments; the
-output sinks of the two sides interleave; each held node x runs from its side's outer input
-half and top resistor to its common-gate device. The replica bias and its capacitors stand
-apart on the right.
-"""
+"""Drawn transconductor of putsinc"""
 
 import sys
 

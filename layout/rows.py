@@ -1,10 +1,4 @@
-"""Rows of transistor fingers, resistors and capacitors from the kit's PCells, stacked in columns
-
-A block is drawn from a table of its devices and a floorplan: columns left to right, each
-a stack of rows with Metal3 spines beside it. Each row brings its nets out on Metal2 lines,
-the lines run out to their spines, and Metal4 lanes join a net's spines across columns.
-A column may be drawn mirrored, as the mirror image of its rows about its own axis.
-"""
+"""Rows of kit PCells in columns, for drawn blocks"""
 
 import math
 import re
@@ -147,7 +141,12 @@ def flatten(path, top):
 
 
 class Block:
-    """One drawn block: its device table, floorplan and the rows drawn from them."""
+    """One drawn block: its device table, floorplan and the rows drawn from them.
+
+    Columns stand left to right, each a stack of rows with Metal3 spines beside it. Each row
+    brings its nets out on Metal2 lines, the lines run out to their spines, and Metal4 lanes
+    join a net's spines across columns. A mirrored column is the mirror image of its rows.
+    """
 
     def __init__(self, name, devices, columns, spines, ports, dummies=(), own_well=(),
                  local=(), resistor_rows=None):

@@ -1,9 +1,4 @@
-"""Bench decks against the drawn cells
-
-An extraction is one flat subcircuit of the drawn cell. A deck that instantiates a
-subcircuit defined inside a drawn cell's schematic file, other than the cell itself,
-simulates the schematic for that part while the benches seem to run on the drawing.
-"""
+"""Bench decks against the drawn cells"""
 
 import glob
 import os
@@ -69,7 +64,11 @@ def instances(text):
 
 
 def inner_instances(text, inner):
-    """X lines of text that instantiate a subcircuit from inside a drawn cell's file"""
+    """X lines of text that instantiate a subcircuit from inside a drawn cell's file
+
+    An extraction is one flat subcircuit, so such a line simulates the schematic of that
+    part while the bench seems to run on the drawing.
+    """
     return [(number, name, subckt, inner[subckt.lower()])
             for number, name, subckt in instances(text) if subckt.lower() in inner]
 

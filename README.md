@@ -34,13 +34,16 @@ trim procedure and every figure.
 ```
 
 Each block is one subcircuit in its own file under `spice/`. `spice/sampler.spice` only
-connects them, and the testbenches include it. `core` and `opamp` are drawn (Layout,
-below), and every bench simulates their extracted netlists. The other blocks are simulated
-from their schematics.
+connects them, and the testbenches include it. `core`, `opamp` and `gm` are drawn
+(Layout, below), and every bench simulates their extracted netlists. The other blocks are
+simulated from their schematics. The transconductor's held nodes `xp`, `xn` and its local
+amplifiers' sense inputs `sensep`, `sensen` are ports of `gm`, which `sampler.spice` joins
+(`xp` to `sensep`, `xn` to `sensen`), so that the loop bench opens each local loop at pins
+of the whole drawn cell.
 
 | Block | File | Drawn | Ports |
 |---|---|---|---|
-| gm | spice/gm.spice | no | ifp ifn outp outn vctl ib vdd vss |
+| gm | spice/gm.spice | layout/gm.py | ifp ifn outp outn vctl ib xp xn sensep sensen vdd vss |
 | phdrv | spice/phdrv.spice | no | ph0..ph3 trim0..trim3 g0..g3 ts0..ts3 tsb0..tsb3 vdd vss |
 | core | spice/core.spice (written by spice/make_core.py) | layout/core.py | outp outn vgnd sip sqp sin sqn oip oqp oin oqn g0..g3 ts0..ts3 tsb0..tsb3 rot0..rot3 rotb0..rotb3 vdd vss |
 | opamp | spice/opamp.spice | layout/opamp.py | inm inp out ib vdd vss |
@@ -78,31 +81,32 @@ switches make again.
 `doc/datasheet.rst` holds every row at every corner, for the extracted blocks, the schematic
 and the model, with the run that made each figure. The table below gives the worst figure
 of each row over tt, slow and fast (and over the seeds where the row has samples). It comes
-from the whole run of `.ci/run` on a clean clone of commit bb710aa pinned to two cores, with
-`core` and `opamp` simulated from their extracted layouts (capacitance only), the other
+from the whole run of `.ci/run` on a clean clone of commit a349e75 pinned to two cores, with
+`core`, `opamp` and `gm` simulated from their extracted layouts (capacitance only), the other
 blocks from their schematics and the phase generator in Icarus through d_cosim. `make
 plots` drew the picture above from the same run.
 
 | Row | Limit | Worst figure | Netlist |
 |---|---|---|---|
-| function_typical | 13 to 15 dB | 14.13 dB at tt | extracted core and opamp, other blocks schematic |
-| function | 11 to 17 dB | 12.67 to 15.72 dB | extracted core and opamp, other blocks schematic |
-| sideband | at least 30 dB | 58.42 dB | extracted core and opamp, other blocks schematic |
-| startup | at most 5000 ns | 2037 ns | extracted core and opamp, other blocks schematic |
-| power | at most 15 mW | 6.61 mW at tt | extracted core and opamp, other blocks schematic |
-| image_rejection | at least 35 dB | 58.80 dB (slow, seed 3) | extracted core and opamp, other blocks schematic |
-| image_rejection_stretch | at least 45 dB, stretch | 58.80 dB (slow, seed 3) | extracted core and opamp, other blocks schematic |
-| image_rejection_pretrim | printed | 61.09 to 74.64 dB | extracted core and opamp, other blocks schematic |
-| pins_image (own) | at least 50 dB | 56.38 dB, code 8, no mismatch | extracted core and opamp, other blocks schematic |
-| pins_lag (own) | at most 2.5 % | 1.46 % (Q at tt) | extracted core and opamp, other blocks schematic |
-| alias_suppression | at least 30 dB | 37.59 dB | extracted core and opamp, other blocks schematic |
-| im3 | at most -45 dBc | -54.27 dBc | schematic, no drawn block |
-| dynamic_range | at least 66 dB | 71.99 dB at 85 C | extracted core and opamp, other blocks schematic |
-| integrator_phase_margin | at least 55 deg | 61.24 deg | extracted core and opamp, other blocks schematic |
-| cmfb_phase_margin | at least 55 deg | 72.01 deg | extracted opamp, other blocks schematic |
-| gm_phase_margin | at least 55 deg | 64.74 deg | schematic, no drawn block |
+| function_typical | 13 to 15 dB | 14.13 dB at tt | extracted core, opamp and gm, other blocks schematic |
+| function | 11 to 17 dB | 12.68 to 15.71 dB | extracted core, opamp and gm, other blocks schematic |
+| sideband | at least 30 dB | 58.45 dB | extracted core, opamp and gm, other blocks schematic |
+| startup | at most 5000 ns | 2052 ns | extracted core, opamp and gm, other blocks schematic |
+| power | at most 15 mW | 6.61 mW at tt | extracted core, opamp and gm, other blocks schematic |
+| image_rejection | at least 35 dB | 57.76 dB (fast, seed 2) | extracted core, opamp and gm, other blocks schematic |
+| image_rejection_stretch | at least 45 dB, stretch | 57.76 dB (fast, seed 2) | extracted core, opamp and gm, other blocks schematic |
+| image_rejection_pretrim | printed | 59.19 to 74.66 dB | extracted core, opamp and gm, other blocks schematic |
+| pins_image (own) | at least 50 dB | 56.39 dB, code 8, no mismatch | extracted core, opamp and gm, other blocks schematic |
+| pins_lag (own) | at most 2.5 % | 1.46 % (Q at tt) | extracted core, opamp and gm, other blocks schematic |
+| alias_suppression | at least 30 dB | 37.60 dB | extracted core, opamp and gm, other blocks schematic |
+| im3 | at most -45 dBc | -55.08 dBc | extracted gm alone |
+| dynamic_range | at least 66 dB | 72.00 dB at 85 C | extracted core, opamp and gm, other blocks schematic |
+| integrator_phase_margin | at least 55 deg | 61.24 deg | extracted core, opamp and gm, other blocks schematic |
+| cmfb_phase_margin | at least 55 deg | 71.88 deg | extracted opamp and gm, other blocks schematic |
+| gm_phase_margin | at least 55 deg | 62.71 deg | extracted gm alone |
 | integrator_speed (own, `signoff/opamp.toml`) | at most 60 ohm | 48.88 ohm at slow_hot | extracted opamp alone |
-| model_gain | at most 0.5 dB | 0.259 dB (slow) | model, parameters from block runs |
+| gm_im3 (own, `signoff/gm.toml`) | at most -45 dBc | -55.08 dBc | extracted gm alone |
+| model_gain | at most 0.5 dB | 0.247 dB (slow) | model, parameters from block runs |
 | model_sndr | at least 60 dB, stretch | 74.87 dB | model, parameters from block runs |
 | logic_bench | at most 0 | 0 | logic in Icarus |
 | logic_reset | at most 0 | 0 | logic in Icarus |
@@ -115,9 +119,9 @@ the window charges across the feedback capacitors. The outputs that a next stage
 also carry what the summing nodes still owe at the window boundary. The integrator loop
 crosses over at 214 to 306 MHz (`integrator_loop`, probed inside the drawn core, with the
 drawn opamp), so that part is 1.40 to 1.46 % of the window step on Q and 0.1 % or less on
-I (`pins_lag`), and the running image rejection at the outputs at code 8 is 56.38, 58.56
-and 57.90 dB at tt, slow and fast (`pins_image`), against 44.1 to 44.6 dB with the first
-opamp. Sample within 0.5 ns of the boundary: 1 ns after it the figure is 46.8 to 50.0 dB
+I (`pins_lag`), and the running image rejection at the outputs at code 8 is 56.39, 58.55
+and 57.91 dB at tt, slow and fast (`pins_image`), against 44.1 to 44.6 dB with the first
+opamp. Sample within 0.5 ns of the boundary: 1 ns after it the figure is 46.8 to 49.9 dB
 (`image_running_db_1ns`). The
 production trim, read at the outputs with rotation running (`make production`, extracted
 core and opamp, commit e50004a), takes a planted Q-phase change of +100 ps from 40.44 to
@@ -126,12 +130,14 @@ previous opamp (commit e7fc5a3) it left the first two mismatch seeds at slow at 
 (code 7, from 55.11) and 62.83 dB (code 8 kept), and that run was not repeated (design
 notes, production trim).
 
-The benches `im3` and `gm_loop` hold no drawn block, and `cmfb_loop` holds the drawn opamp
-only. The `integrator_loop` bench probes each drawn opamp inside the drawn core, held in
+The benches `im3` and `gm_loop` hold the drawn transconductor alone, `gm_loop` with each
+local loop opened between the pins `xp` and `sensep` (`xn` and `sensen`) of the whole cell,
+and `cmfb_loop` holds the drawn opamp and transconductor. The `integrator_loop` bench probes each drawn opamp inside the drawn core, held in
 phase 0 and rotation state 0 at code 8, so every summing node carries its extracted
 switches, trim slices and wiring and every integrator one rotating capacitor. `signoff run
-signoff/core.toml` holds the drawn core alone and `signoff run signoff/opamp.toml` the drawn
-opamp alone (Layout, below).
+signoff/core.toml` holds the drawn core alone, `signoff run signoff/opamp.toml` the drawn
+opamp alone and `signoff run signoff/gm.toml` the drawn transconductor alone (Layout,
+below).
 
 ## Layout
 
@@ -158,7 +164,7 @@ one device with `ng` fingers, and the benches simulate that netlist
 (`build/layout/core.spice`), which `signoff/core.toml` holds to the schematic and to
 Magic's capacitance. Capacitance only is extracted. `signoff/core.toml` also holds the
 DRC, the LVS and the rows `slice_low_end` and `slice_high_end` of the bench `coreslice`,
-which drives the core's gates directly. Its run in the `.ci/run` of commit bb710aa ends in `SIGNOFF PASS`:
+which drives the core's gates directly. Its run in the `.ci/run` of commit a349e75 ends in `SIGNOFF PASS`:
 
 | Check or row | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
@@ -175,12 +181,13 @@ catches it.
 
 ![Drawn opamp](doc/opamp_layout.png)
 
-`layout/opamp_pcells.py` makes one finger of every transistor size, the resistor, the
+`layout/row_pcells.py` makes one finger of every transistor size, the resistor, the
 capacitor and the tie strips with the kit's PCells, and `layout/opamp.py` places and wires
-them in gdstk into `build/layout/opamp.gds`, 120.2 by 120.9 um. Both read the sizes from the
-table `DEVICES` at the top of `layout/opamp.py`, and the placement is computed from it, so a
-new finger count or width is an edit of one line there and in `spice/opamp.spice`. The
-script stops when the two disagree.
+them in gdstk into `build/layout/opamp.gds`, 120.2 by 120.9 um, with the rows, spines and
+lanes of `layout/rows.py`. Both read the sizes from the table `DEVICES` at the top of
+`layout/opamp.py`, and the placement is computed from it, so a new finger count or width is
+an edit of one line there and in `spice/opamp.spice`. The script stops when the two
+disagree.
 
 The bias devices stand in a column on the left. The middle column holds, from the top, the
 tail, the input pair, the two rows of the PMOS mirror, the NMOS cascodes and the folding
@@ -207,7 +214,7 @@ impedance at 50 MHz, which sets the Q lag at the boundary (design notes, speed a
 slow-hot crossing). The planted fault `opamp_slow_miller` draws the Miller capacitor 32 um
 square, and the row catches it at `slow_hot` (68.2 ohm).
 
-Its run in the same `.ci/run` of commit bb710aa ends in `SIGNOFF PASS`:
+Its run in the same `.ci/run` of commit a349e75 ends in `SIGNOFF PASS`:
 
 | Check or row | Figure | tt | slow | fast | slow_hot | Limit |
 |---|---|---|---|---|---|---|
@@ -216,10 +223,52 @@ Its run in the same `.ci/run` of commit bb710aa ends in `SIGNOFF PASS`:
 | pex | opamp.wiring_fF | 559.8 | | | | at least half of Magic's |
 | integrator_speed (own) | opamp_speed.zsum_50mhz_ohm (ohm) | 37.5 | 33.0 | 40.2 | 48.9 | at most 60 |
 
-The wiring adds 22.3 fF to `o1`, 45.5 fF to `out`, 17.2 fF to `inm` and 17.7 fF to `inp`
+The wiring adds 22.3 fF to `o1`, 45.6 fF to `out`, 17.2 fF to `inm` and 17.7 fF to `inp`
 (`python -m putsinc.wiring build/layout/opamp.spice o1 out inm inp`). Magic extracts the body
 of the rppd resistor as a node of its own with about 1 fF to `vss`, and writes it with a
 1e15 ohm resistor to ground (`Rfloat0`).
+
+### Transconductor
+
+![Drawn transconductor](doc/gm_layout.png)
+
+`layout/gm.py` draws the transconductor from the same rows, 178.3 by 110.3 um. Its table
+`DEVICES` is `spice/gm.spice` flattened (`XSIDEP_XMCG` is `xsidep`'s `xmcg`), and the script
+stops when the two disagree. Side p's column stands on the left and side n's, drawn as its
+mirror image, on the right: from the top, the common-gate device in a well of its own tied
+to its source `x`, the amplifier's PMOS mirror and its NMOS input pair (both interdigitated in
+ABBA order), the tail, the follower with its sink, and the amplifier's compensation
+capacitor. Between them, on the block's axis, stand the rows the sides share: the top
+resistors (two 8 kohm units a side), the input resistors' halves interleaved p, n, p, n
+between a dummy segment at each end, each side's `x` half outermost, and the output sinks
+and control sinks of the two sides interleaved. The divider, the replica resistor (five of
+the top resistor's units, so that the 2.5 ratio holds over the units' end resistance too),
+the replica loop and the bias mirrors stand apart on the right, with the two bias
+capacitors beyond them.
+
+Each held node runs from its side's outer input half and inner top unit to its
+common-gate device's source; the wiring adds 15.8 fF to `xp` and 15.2 fF to `xn`, 11.5 fF
+to each cascode gate, 15.2 fF to `outp` and 15.8 fF to `outn`, and 7.4 fF to each sense
+input (`python -m putsinc.wiring build/layout/gm.spice xp xn xsidep_gate xsiden_gate outp
+outn sensep sensen`).
+
+`signoff/gm.toml` holds the DRC, the LVS, the extraction and the row `gm_im3`, the `im3`
+bench on the extracted transconductor, at tt, slow and fast. The planted fault
+`gm_tail_multiplier` takes the multiplier off the local amplifiers' tails in the schematic
+and the drawn table alike, and the row catches it, as `im3` does in
+`signoff/putsinc.toml`. Its run in the same `.ci/run` of commit a349e75 ends in `SIGNOFF PASS`:
+
+| Check or row | Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|---|
+| drc | violations in the kit's KLayout deck | 0 | | | none |
+| lvs | devices and ports matched | 49 and 12 | | | all |
+| pex | gm.wiring_fF | 456.8 | | | at least half of Magic's |
+| gm_im3 (own) | im3.im3_dbc (dBc) | -55.61 | -55.08 | -55.69 | at most -45 |
+
+`tests/test_drawn.py` fails any bench deck (benches/ and the deck writers in
+python/putsinc/) that instantiates a subcircuit defined inside a drawn cell's file other
+than the cell itself, such as `gm_side`, and holds a planted deck that does
+(`tests/cases/deck_inner_subckt.sp`).
 
 ## Q-gain trim
 
@@ -275,11 +324,12 @@ figure against the specification's limits. Only a last line of `SIGNOFF PASS` me
 off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`,
 which CI prints.
 
-CI (`.ci/run`) installs what it needs, runs `make test`, draws the core and the opamp and
-runs the whole sign-off. On a clean clone of commit bb710aa, pinned to two cores (`taskset
--c 0,1 bash .ci/run`), it took 91.0 minutes of wall time and 178 CPU minutes, while a second
-clone under a folder with capitals ran the same on two other cores (91.5 minutes). The
-times below come from that run unless they name another.
+CI (`.ci/run`) installs what it needs, runs `make test`, draws the core, the opamp and the
+transconductor and runs the whole sign-off. On a clean clone of commit a349e75, pinned to
+two cores (`taskset -c 0,1 bash .ci/run`), it took 82.6 minutes of wall time and 160 CPU
+minutes, while a second clone under a folder with capitals ran the same on two other cores
+(82.4 minutes). The times below come from the run of commit bb710aa (91.0 minutes) unless
+they name another.
 
 Run the whole sampler at the typical corner and print its figures (25 minutes at tt in that
 run, 21 to 26 minutes a corner):
@@ -295,8 +345,9 @@ Both work as the first command in a fresh clone. The first target that needs Pyt
 the environment `build/venv` from `requirements.txt` with the machine's own `/usr/bin/python3`
 (`make SYSTEM_PYTHON=...` names another), and puts its `bin` first on the PATH of every
 command that make runs. `make sampler` and the other bench targets also compile the phase
-generator for d_cosim and draw and extract the core and the opamp when they are missing or older than their
-sources. `make layout` draws and extracts the core and the opamp again on request. On Debian the
+generator for d_cosim and draw and extract the core, the opamp and the transconductor when
+they are missing or older than their sources. `make layout` draws and extracts all three
+again on request. On Debian the
 environment needs the package python3-venv.
 
 Other targets: `make bench BENCH=im3 CORNER=slow` runs one bench at one corner, `make signoff`
@@ -326,7 +377,7 @@ the IHP SG13G2 kit under `PDK_ROOT` are needed.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file, `sampler.spice`, and the writer of `core.spice` |
-| layout/ | the drawing of `core` and `opamp`: kit PCells, transistor cells, placement and routing, picture |
+| layout/ | the drawing of `core`, `opamp` and `gm`: kit PCells, transistor cells, rows of fingers, placement and routing, picture |
 | rtl/ | the phase generator |
 | model/ | the real-number model and its Icarus testbench |
 | tb/ | the logic bench, the reset test and the trim reader around the model |
@@ -334,5 +385,5 @@ the IHP SG13G2 kit under `PDK_ROOT` are needed.
 | benches/ | ngspice testbenches, their post scripts and the shared drive files |
 | python/putsinc/ | reference response, ring model, gm/ID tables, measurements, trim, production trim, model bench, noise estimate, plots |
 | tests/ | tests of every measurement, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| signoff/ | the sign-off configurations of the sampler, the drawn core and the drawn opamp, the locked limits copy and the pending list |
+| signoff/ | the sign-off configurations of the sampler, the drawn core, the drawn opamp and the drawn transconductor, the locked limits copy and the pending list |
 | doc/ | datasheet, design review, design notes and plots |
