@@ -198,8 +198,7 @@ with its limit and the figure at each corner. The netlist column says what the b
 simulated: the extracted core, opamp and transconductor with the other blocks as
 schematics, a drawn block alone, the real-number model, or the logic. The drawn
 transconductor's own row, ``gm_im3`` of ``signoff/gm.toml``, is in the table. The drawn
-opamp's own row,
-``integrator_speed`` of ``signoff/opamp.toml``, read 37.5, 33.0 and 40.2 ohm at tt, slow and
+opamp's own row, ``integrator_speed`` of ``signoff/opamp.toml``, read 37.5, 33.0 and 40.2 ohm at tt, slow and
 fast and 48.9 ohm at ss, 1.08 V, 85 C with wcs passives in the same run, against at most 60
 ohm. Image rejection rows are judged on three fixed
 mismatch seeds at each corner. Stretch rows are printed and gate nothing. ``make datasheet``
@@ -408,6 +407,7 @@ Rerunning the figures
 
 ``make layout`` draws and extracts the core, the opamp and the transconductor, ``signoff
 run signoff/putsinc.toml``, ``signoff run signoff/core.toml``, ``signoff run
-signoff/opamp.toml`` and ``signoff run signoff/gm.toml`` run every bench at every corner, ``make plots`` draws the
-plots from those runs and ``make datasheet`` writes the table above. ``make bench
+signoff/opamp.toml`` and ``signoff run signoff/gm.toml`` run every bench at every corner,
+``make plots`` draws the plots from those runs and ``make datasheet`` writes the table
+above. ``make bench
 BENCH=NAME CORNER=slow`` runs one bench at one corner.

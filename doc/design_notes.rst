@@ -2387,6 +2387,9 @@ Design failures
   4.800000000000001 um (a copy of the script printed both), and drew a drop whose Metal1
   enclosed the via by 0.035 um on three sides. The heights are now compared within 1e-6 um;
   the same copy found no other such case in the transconductor or the opamp.
+* After the loop bench took the closed cell's held nodes as ``refxp`` and ``refxn``, two
+  tests of its post script failed with "KeyError: 'v(refxp)'", because their synthetic
+  operating point still named ``v(xref.xp)``. The tests now write the new names.
 
 Schematic and extracted
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -2450,9 +2453,9 @@ the whole sampler.
 Drawing costs the local loops 2.3 to 2.4 degrees of margin and moves their crossover down
 by 1.6 %; no run separated the nodes whose capacitance does it. IM3 improves by 0.5 to
 0.8 dB, which was not traced either. Gain and dynamic range move by 0.01 dB or less. Side
-n's loop reads 0.12 to 0.14 degree more margin than side p's, whose held node carries 0.6
-fF more wiring. The wiring of the
-extraction (``python -m putsinc.wiring build/layout/gm.spice NET ...``) is:
+n's loop reads 0.12 to 0.14 degree more margin than side p's. Side p's held node carries
+0.6 fF more wiring, and no run tied the two. The wiring of the extraction (``python -m
+putsinc.wiring build/layout/gm.spice NET ...``) is:
 
 .. list-table::
    :header-rows: 1
@@ -2483,4 +2486,7 @@ and fingers merged; no run followed one draw through. The least figure over the 
 ``im3`` at three corners and 69 s for the planted fault ``gm_tail_multiplier``, which
 draws the layout again. The whole ``.ci/run`` took 82.6 minutes of wall time and 160 CPU
 minutes, against 91.0 and 178 for commit bb710aa, each with a second clone's CI beside it
-on two other cores; the difference was not traced.
+on two other cores; the difference was not traced. The run of commit 477632f, which
+changed only documents and file titles after a349e75, took 95.5 minutes and 184 CPU
+minutes with a heavier CI beside it for most of its time, and read every figure as the run
+of a349e75 did.

@@ -12,8 +12,9 @@ and read as a design, which added rows 22 to 24. The faster opamp that row 24 as
 reader who saw only the specification and the changed plan reviewed it, which added rows
 25 to 32. The landed faster opamp was then run from clean clones and read as a design,
 which added rows 33 to 35. Row 36 is the part on the transconductor of a finding made when
-the drawing of the remaining blocks was planned. Each row below gives the failing case, its severity, the fix
-that the design carries, and the test or run in this project that covers it.
+the drawing of the remaining blocks was planned. Each row below gives the failing case, its
+severity, the fix that the design carries, and the test or run in this project that covers
+it.
 
 .. list-table::
    :header-rows: 1
@@ -355,9 +356,8 @@ that the design carries, and the test or run in this project that covers it.
        bench deck that instantiates a subcircuit defined inside a drawn cell's file.
      - ``tests/test_drawn.py``, with the planted deck ``tests/cases/deck_inner_subckt.sp``
        (the same check finds the three part instances of the former ``gm_loop`` deck). On
-       the schematic the opened
-       cell reads the margin and crossover of the former bench exactly (68.03 deg at 528.1
-       MHz at tt, 64.74 at 542.8 at slow, 70.42 at 523.0 at fast). ``gm_loop`` on the
-       extracted transconductor in the ``.ci/run`` of commit a349e75: 65.97 deg at 519.7 MHz at
-       tt, 62.71 at 534.3 at slow and 68.42 at 514.9 at fast (design notes, drawn
-       transconductor).
+       the schematic the opened cell reads the margin and crossover of the former bench
+       exactly (68.03 deg at 528.1 MHz at tt, 64.74 at 542.8 at slow, 70.42 at 523.0 at
+       fast). ``gm_loop`` on the extracted transconductor in the ``.ci/run`` of commit
+       a349e75: 65.97 deg at 519.7 MHz at tt, 62.71 at 534.3 at slow and 68.42 at 514.9 at
+       fast (design notes, drawn transconductor).

@@ -29,8 +29,8 @@ xmtd vbt vbt vss vss sg13_lv_nmos w=1.62u l=0.5u   ; gm/ID 12, Vdsat 0.15 V for 
 xrrep1 vdd rep1 vss rppd w=1u l=30.68u            ; 40 kohm, 2.5 x top resistor, 20 uA, from five
 xrrep2 rep1 rep2 vss rppd w=1u l=30.68u           ; of the top resistor's units, so the ratio holds
 xrrep3 rep2 rep3 vss rppd w=1u l=30.68u           ; over the ends' resistance too
-xrrep4 rep3 rep4 vss rppd w=1u l=30.68u
-xrrep5 rep4 rep vss rppd w=1u l=30.68u
+xrrep4 rep3 rep4 vss rppd w=1u l=30.68u           ; same unit
+xrrep5 rep4 rep vss rppd w=1u l=30.68u            ; same unit
 xmr rep vbn vss vss sg13_lv_nmos w=0.56u l=1u m=2  ; same unit and Vds as the output sink
 xmrt rtail ib vdd vdd sg13_lv_pmos w=3.97u l=0.5u  ; 10 uA tail, copy of the diode
 xmr1 rdiode rep rtail vdd sg13_lv_pmos w=17u l=1u ng=4  ; gm/ID 18, weak inversion for tail headroom at vdd/3

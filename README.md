@@ -132,8 +132,8 @@ notes, production trim).
 
 The benches `im3` and `gm_loop` hold the drawn transconductor alone, `gm_loop` with each
 local loop opened between the pins `xp` and `sensep` (`xn` and `sensen`) of the whole cell,
-and `cmfb_loop` holds the drawn opamp and transconductor. The `integrator_loop` bench probes each drawn opamp inside the drawn core, held in
-phase 0 and rotation state 0 at code 8, so every summing node carries its extracted
+and `cmfb_loop` holds the drawn opamp and transconductor. The `integrator_loop` bench
+probes each drawn opamp inside the drawn core, held in phase 0 and rotation state 0 at code 8, so every summing node carries its extracted
 switches, trim slices and wiring and every integrator one rotating capacitor. `signoff run
 signoff/core.toml` holds the drawn core alone, `signoff run signoff/opamp.toml` the drawn
 opamp alone and `signoff run signoff/gm.toml` the drawn transconductor alone (Layout,
@@ -328,8 +328,10 @@ CI (`.ci/run`) installs what it needs, runs `make test`, draws the core, the opa
 transconductor and runs the whole sign-off. On a clean clone of commit a349e75, pinned to
 two cores (`taskset -c 0,1 bash .ci/run`), it took 82.6 minutes of wall time and 160 CPU
 minutes, while a second clone under a folder with capitals ran the same on two other cores
-(82.4 minutes). The times below come from the run of commit bb710aa (91.0 minutes) unless
-they name another.
+(82.4 minutes). Commit 477632f changed only documents and file titles after it, and its
+own run took 95.5 minutes with a heavier CI beside it for most of that time and read every
+figure as a349e75's did. The times below come from the run of commit bb710aa
+(91.0 minutes) unless they name another.
 
 Run the whole sampler at the typical corner and print its figures (25 minutes at tt in that
 run, 21 to 26 minutes a corner):
