@@ -114,6 +114,10 @@ Operating conditions
      - 1.08 V
      - 1.2 V
      - 1.32 V
+   * - Supply ramp, 0 V to vdd, with the bias current ramped alongside it
+     -
+     - 50 ns
+     -
    * - Junction temperature
      - -40 C
      - 27 C
@@ -146,11 +150,18 @@ and the next stage must take its sample within 0.5 ns of the boundary. The rotat
 switches make 0.3 ns after it, and the next window's first charge goes into I, so the
 running image rejection at the outputs falls from 56.4 dB at the boundary to 51.9 dB at
 0.5 ns and 46.8 dB at 1 ns (tt, ``sampler`` figures ``image_running_db_0p5ns`` and
-``image_running_db_1ns``), against the 50 dB of ``pins_image``. The outputs settle
-within 4.0 us of the supply ramp over the whole operating range: 3961 ns at ss, 1.08 V and
-85 C with wcs passives, the slowest of the eight crossings of process, supply and
-temperature and of that one (design notes, sampler at the crossings), and 2.1 us or less
-at the three corners of the table below.
+``image_running_db_1ns``), against the 50 dB of ``pins_image``. These figures are computed
+from held window charges, so they do not include what the running rotation changes in the
+window charges (Production trim).
+
+For the supply ramp of the operating conditions, 0 V to vdd in 50 ns as every bench ramps
+it, the outputs settle within 4.0 us of the ramp: 3961 ns at ss, 1.08 V and 85 C with wcs
+passives, the slowest of the eight crossings of process, supply and temperature and of that
+one (design notes, sampler at the crossings), and 2.1 us or less at the three corners of the
+table below. A slower ramp takes longer. With vdd and the bias current ramped from 0 V in
+1 us at ss, 1.08 V and 85 C with wcs passives, the outputs' mean stayed within 20 mV of vcmo
+only after the 5000 ns of the ``startup`` row, so that ramp misses the row (one run on the
+extracted core, opamp and transconductor; design notes, start-up after a slow supply ramp).
 
 The low IF is read as Z = I - jQ, with I = oip - oin and Q = oqp - oqn. A tone at
 50 MHz + 87.5 kHz appears at +87.5 kHz on Z, its image at 50 MHz - 87.5 kHz at
@@ -163,9 +174,17 @@ held the integrators have no pole and drift towards the rails within some tens o
 Production trim
 ---------------
 
-The trim code sets the Q window charge in steps of about 0.5 % (0.75 % at 50 MHz) from
--4 % at code 0 to +3.5 % at code 15. Code 8 matches I by design. On a tester, with
-rotation running:
+The trim code sets the Q window charge in steps of about 0.5 % (0.565 % a code at 50 MHz,
+read at the outputs with rotation running at tt in the run named below) from -4 % at code
+0 to +3.5 % at code 15. At code 8 Q's slices match I's in ratio by design, but with
+rotation running Q's window charge at code 8 reads above I's: at tt without mismatch the
+procedure below reads Q/I 1.0033, +0.05 degrees and 55.37 dB at code 8, picks code 7 and
+reads 58.93 dB there, where the held read of ``imagetrim`` gives Q/I 1.0008 and 66.70 dB
+at code 8 on the same die (``signoff sim benches/production.toml production --corner tt
+--samples 0`` and ``signoff sim signoff/putsinc.toml imagetrim --corner tt --samples 0``
+on commit 4d3770c, extracted core, opamp and transconductor). Take the code from this
+procedure, with rotation running, and not from code 8 or from a held read. On a tester,
+with rotation running:
 
 1. Apply a 50 MHz tone, 100 mV peak differential, at input phase 0 degrees and read I and
    Q at the window boundaries. Repeat at 90 degrees and with each tone inverted.
@@ -198,11 +217,16 @@ with its limit and the figure at each corner. The netlist column says what the b
 simulated: the extracted core, opamp and transconductor with the other blocks as
 schematics, a drawn block alone, the real-number model, or the logic. The drawn
 transconductor's own row, ``gm_im3`` of ``signoff/gm.toml``, is in the table. The drawn
-opamp's own row, ``integrator_speed`` of ``signoff/opamp.toml``, read 37.5, 33.0 and 40.2 ohm at tt, slow and
-fast and 48.9 ohm at ss, 1.08 V, 85 C with wcs passives in the same run, against at most 60
-ohm. Image rejection rows are judged on three fixed
-mismatch seeds at each corner. Stretch rows are printed and gate nothing. ``make datasheet``
-writes this table from the whole sign-off runs named in its first line.
+opamp's own row, ``integrator_speed`` of ``signoff/opamp.toml``, read 37.5, 33.0 and 40.2
+ohm at tt, slow and fast and 48.9 ohm at ss, 1.08 V, 85 C with wcs passives in the same
+run, against at most 60 ohm. Image rejection rows are judged on three fixed mismatch seeds
+at each corner. The ``image_rejection`` rows are the held read of the window charges
+across the feedback capacitors (``imagetrim``, rotation held), and the trimmed ones use
+the code chosen from that held read. ``pins_image`` and ``sideband`` are computed from
+held window charges with the free response's one-window map, and do not include what the
+running rotation changes in the window charges (Production trim). Stretch rows are printed
+and gate nothing. ``make datasheet`` writes this table from the whole sign-off runs named
+in its first line.
 
 .. include:: datasheet_figures.rst
 
@@ -382,8 +406,8 @@ core, and the points from the transistors.
 .. figure:: image_rejection.png
 
    Image rejection over corners and seeds, held before and after trim (``imagetrim``),
-   and the outputs' running figure at code 8 (``pins_image``), from the runs named in the
-   first line of the table above.
+   and the outputs' running figure at code 8 computed from held window charges
+   (``pins_image``), from the runs named in the first line of the table above.
 
 .. figure:: core_layout.png
 

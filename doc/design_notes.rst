@@ -2490,3 +2490,37 @@ on two other cores; the difference was not traced. The run of commit 477632f, wh
 changed only documents and file titles after a349e75, took 95.5 minutes and 184 CPU
 minutes with a heavier CI beside it for most of its time, and read every figure as the run
 of a349e75 did.
+
+Start-up after a slow supply ramp
+---------------------------------
+
+Every bench ramps vdd and the 10 uA into ``ibias`` from 0 V in 50 ns, and the ``startup``
+row holds for that ramp. A copy of ``benches/startup.sp`` with the ramp time as a
+parameter, ``rst_n`` released 60 ns after the ramp's end and 48 windows of the tone, not
+kept in the repository, ran once for each ramp at ``slow_hot`` (ss, 1.08 V, 85 C, wcs
+passives) on the netlists of commit 4d3770c, with the extracted core, opamp and
+transconductor (``signoff sim``, one ngspice run each, 18 and 19 CPU minutes).
+``startup_ns`` is counted as in the bench, from 20 ns before the ramp starts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ramp
+     - ``startup_ns``
+     - Outputs' mean less vcmo, 0.5 us after the ramp
+     - vctl then
+   * - 50 ns
+     - 3979
+     - -264 mV
+     - 0.932 V
+   * - 1 us
+     - 5949
+     - -357 mV
+     - 0.968 V
+
+The 1 us ramp misses the 5000 ns of the ``startup`` row. In both runs the outputs' common
+mode comes up at under 0.1 V/us (with the 1 us ramp from -86 mV at 5.0 us to -16 mV at
+6.0 us), with vctl at 0.93 to 1.03 V, within 50 to 150 mV of vdd, for the first 3 us after
+the ramp, and with the 1 us ramp it then overshoots by 17 mV at 7.2 us. What holds the common mode that low after the
+ramp was not traced by a run. The circuit was not changed: the datasheet names the ramp for
+which the start-up figure holds and says that a 1 us ramp misses the row.

@@ -12,7 +12,8 @@ and read as a design, which added rows 22 to 24. The faster opamp that row 24 as
 reader who saw only the specification and the changed plan reviewed it, which added rows
 25 to 32. The landed faster opamp was then run from clean clones and read as a design,
 which added rows 33 to 35. Row 36 is the part on the transconductor of a finding made when
-the drawing of the remaining blocks was planned. Each row below gives the failing case, its
+the drawing of the remaining blocks was planned. Row 37 came from reading the documents
+against runs of the whole sampler. Each row below gives the failing case, its
 severity, the fix that the design carries, and the test or run in this project that covers
 it.
 
@@ -361,3 +362,8 @@ it.
        fast). ``gm_loop`` on the extracted transconductor in the ``.ci/run`` of commit
        a349e75: 65.97 deg at 519.7 MHz at tt, 62.71 at 534.3 at slow and 68.42 at 514.9 at
        fast (design notes, drawn transconductor).
+   * - 37. ``cmfb_loop`` stands plain switches for the core, leaving out the trim slices'
+       current into ``vgnd``, which lowers the margin in the sampler.
+     - minor
+     - The netlist column says so.
+     - Sampler opened at ``vctl``, drawn core, commit 4d3770c: 58.1 deg at fast.

@@ -81,6 +81,13 @@ def test_limit_words():
     assert datasheet.limit_text({"unit": "dB"}) == "printed"
 
 
+def test_netlist_names_what_a_bench_leaves_out():
+    assert datasheet.level_text("cmfb_loop.pm_deg") == (
+        "extracted opamp and gm, other blocks schematic; no core, so the trim slices' current into "
+        "vgnd, which lowers the margin in the sampler, is not in the loop")
+    assert datasheet.level_text("integrator_loop.pm_deg") == "extracted core, opamp and gm, other blocks schematic"
+
+
 def test_logic_rows_have_no_corner():
     row = {"name": "logic_bench", "figure": "logic.failures", "corners": ["tt"]}
     values = {("logic_bench", "tt"): [("", 0.0)]}

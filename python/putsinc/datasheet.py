@@ -22,6 +22,11 @@ LEVELS = {
     "logic": "logic in Icarus",
     "flow": "routed logic, OpenROAD",
 }
+# what a bench leaves out of the circuit it names, written after its netlist
+OMITS = {
+    "cmfb_loop": "no core, so the trim slices' current into vgnd, which lowers the margin in the sampler, "
+                 "is not in the loop",
+}
 
 
 def spec_rows(paths):
@@ -92,7 +97,14 @@ def limit_text(row):
 
 
 def level_text(figure):
+    """Netlist column of a row: what its bench simulated, and what it leaves out"""
     bench = figure.split(".", 1)[0]
+    text = drawn_text(bench)
+    return f"{text}; {OMITS[bench]}" if bench in OMITS else text
+
+
+def drawn_text(bench):
+    """Which blocks a bench simulates drawn and extracted"""
     if bench in LEVELS:
         return LEVELS[bench]
     drawn = [block for block, benches in (("core", WITH_CORE), ("opamp", WITH_OPAMP), ("gm", WITH_GM))

@@ -91,7 +91,7 @@ plots` drew the picture above from the same run.
 | function_typical | 13 to 15 dB | 14.13 dB at tt | extracted core, opamp and gm, other blocks schematic |
 | function | 11 to 17 dB | 12.68 to 15.71 dB | extracted core, opamp and gm, other blocks schematic |
 | sideband | at least 30 dB | 58.45 dB | extracted core, opamp and gm, other blocks schematic |
-| startup | at most 5000 ns | 2052 ns | extracted core, opamp and gm, other blocks schematic |
+| startup | at most 5000 ns | 2052 ns, supply ramped from 0 V in 50 ns | extracted core, opamp and gm, other blocks schematic |
 | power | at most 15 mW | 6.61 mW at tt | extracted core, opamp and gm, other blocks schematic |
 | image_rejection | at least 35 dB | 57.76 dB (fast, seed 2) | extracted core, opamp and gm, other blocks schematic |
 | image_rejection_stretch | at least 45 dB, stretch | 57.76 dB (fast, seed 2) | extracted core, opamp and gm, other blocks schematic |
@@ -102,7 +102,7 @@ plots` drew the picture above from the same run.
 | im3 | at most -45 dBc | -55.08 dBc | extracted gm alone |
 | dynamic_range | at least 66 dB | 72.00 dB at 85 C | extracted core, opamp and gm, other blocks schematic |
 | integrator_phase_margin | at least 55 deg | 61.24 deg | extracted core, opamp and gm, other blocks schematic |
-| cmfb_phase_margin | at least 55 deg | 71.88 deg | extracted opamp and gm, other blocks schematic |
+| cmfb_phase_margin | at least 55 deg | 71.88 deg | extracted opamp and gm, other blocks schematic; no core, so the trim slices' current into vgnd, which lowers the margin in the sampler, is not in the loop |
 | gm_phase_margin | at least 55 deg | 62.71 deg | extracted gm alone |
 | integrator_speed (own, `signoff/opamp.toml`) | at most 60 ohm | 48.88 ohm at slow_hot | extracted opamp alone |
 | gm_im3 (own, `signoff/gm.toml`) | at most -45 dBc | -55.08 dBc | extracted gm alone |
@@ -114,30 +114,38 @@ plots` drew the picture above from the same run.
 | logic_slack_fast | at least 0 ns | 0.114 ns | routed logic, OpenROAD |
 | logic_route | at most 0 | 0 | routed logic, OpenROAD |
 
-The `image_rejection` rows are the held measurement that the specification defines, from
-the window charges across the feedback capacitors. The outputs that a next stage samples
-also carry what the summing nodes still owe at the window boundary. The integrator loop
-crosses over at 214 to 306 MHz (`integrator_loop`, probed inside the drawn core, with the
-drawn opamp), so that part is 1.40 to 1.46 % of the window step on Q and 0.1 % or less on
-I (`pins_lag`), and the running image rejection at the outputs at code 8 is 56.39, 58.55
-and 57.91 dB at tt, slow and fast (`pins_image`), against 44.1 to 44.6 dB with the first
-opamp. Sample within 0.5 ns of the boundary: 1 ns after it the figure is 46.8 to 49.9 dB
-(`image_running_db_1ns`). The
-production trim, read at the outputs with rotation running (`make production`, extracted
-core and opamp, commit e50004a), takes a planted Q-phase change of +100 ps from 40.44 to
-58.18 dB (code 5) and one of -100 ps from 44.27 to 62.39 dB (code 10) at tt. With the
+The `image_rejection` rows are the held measurement that the specification defines: the
+window charges across the feedback capacitors, read with rotation held, with the code chosen
+from that held read. The outputs that a next stage samples also carry what the summing nodes
+still owe at the window boundary. The integrator loop crosses over at 214 to 306 MHz
+(`integrator_loop`, probed inside the drawn core, with the drawn opamp), so that part is
+1.40 to 1.46 % of the window step on Q and 0.1 % or less on I (`pins_lag`), and the running
+image rejection at the outputs at code 8 is 56.39, 58.55 and 57.91 dB at tt, slow and fast
+(`pins_image`), against 44.1 to 44.6 dB with the first opamp. `pins_image` and `sideband`
+are computed from held window charges with the free response's one-window map (Running
+measurement), so they do not include what the running rotation changes in the window charges
+(Q-gain trim). Sample within 0.5 ns of the boundary: 1 ns after it the figure is 46.8 to
+49.9 dB (`image_running_db_1ns`). The production trim, read at the outputs with rotation
+running (`make production`, extracted core and opamp, commit e50004a), takes a planted
+Q-phase change of +100 ps from 40.44 to 58.18 dB (code 5) and one of -100 ps from 44.27 to
+62.39 dB (code 10) at tt, and on commit 4d3770c, with the transconductor drawn too, it takes
+the die without mismatch at tt from 55.37 to 58.93 dB (code 7, Q-gain trim). With the
 previous opamp (commit e7fc5a3) it left the first two mismatch seeds at slow at 62.88 dB
 (code 7, from 55.11) and 62.83 dB (code 8 kept), and that run was not repeated (design
 notes, production trim).
 
 The benches `im3` and `gm_loop` hold the drawn transconductor alone, `gm_loop` with each
 local loop opened between the pins `xp` and `sensep` (`xn` and `sensen`) of the whole cell,
-and `cmfb_loop` holds the drawn opamp and transconductor. The `integrator_loop` bench
-probes each drawn opamp inside the drawn core, held in phase 0 and rotation state 0 at code 8, so every summing node carries its extracted
-switches, trim slices and wiring and every integrator one rotating capacitor. `signoff run
-signoff/core.toml` holds the drawn core alone, `signoff run signoff/opamp.toml` the drawn
-opamp alone and `signoff run signoff/gm.toml` the drawn transconductor alone (Layout,
-below).
+and `cmfb_loop` holds the drawn opamp and transconductor with eight plain switches in place
+of the core. In the sampler the unselected trim slices of every steering switch carry
+current into `vgnd`, the bias block's divider, so `vgnd` moves with the common-mode current
+and carries every integrator with it. That path is part of the CMFB loop in the sampler and
+lowers its margin, and `cmfb_loop` leaves it out. The `integrator_loop` bench probes each
+drawn opamp inside the drawn core, held in phase 0 and rotation state 0 at code 8, so every
+summing node carries its extracted switches, trim slices and wiring and every integrator one
+rotating capacitor. `signoff run signoff/core.toml` holds the drawn core alone, `signoff run
+signoff/opamp.toml` the drawn opamp alone and `signoff run signoff/gm.toml` the drawn
+transconductor alone (Layout, below).
 
 ## Layout
 
@@ -274,10 +282,15 @@ than the cell itself, such as `gm_side`, and holds a planted deck that does
 
 Every Q steering switch has slices of 1, 2, 4 and 8 LSB (one LSB is 0.5 % of its current),
 and each slice goes to the Q integrator when its trim bit is high and to the dump node at
-`vgnd` when it is low. Every I switch carries the same slices wired to code 8, so code 8
-matches I, code 0 is -4 % and code 15 is +3.5 %. Because the trim acts on the window charge
-before the IIR, the imbalance of the window charges measured with rotation held gives the
-image rejection of the running integrators' state. The outputs sampled at a boundary add the
+`vgnd` when it is low. Every I switch carries the same slices wired to code 8, so at code 8
+Q's slices match I's in ratio, code 0 is -4 % and code 15 is +3.5 %. With rotation running,
+Q's window charge at code 8 reads above I's: at tt without mismatch the production procedure
+below reads Q/I 1.0033, +0.05 degrees and 55.37 dB at code 8, then picks code 7 and reads
+58.93 dB, where the held `imagetrim` bench reads Q/I 1.0008 and 66.70 dB at code 8 on the
+same die (`signoff sim benches/production.toml production --corner tt --samples 0` and
+`signoff sim signoff/putsinc.toml imagetrim --corner tt --samples 0` on commit 4d3770c,
+extracted core, opamp and transconductor). So the code must come from the procedure with
+rotation running, not from a held read. The outputs sampled at a boundary also add the
 opamps' lag, which the held measurement does not see (Results).
 
 The `imagetrim` bench measures the window charges of a 50 MHz tone at input phases of 0, 90,
