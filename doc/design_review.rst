@@ -362,8 +362,9 @@ it.
        fast). ``gm_loop`` on the extracted transconductor in the ``.ci/run`` of commit
        a349e75: 65.97 deg at 519.7 MHz at tt, 62.71 at 534.3 at slow and 68.42 at 514.9 at
        fast (design notes, drawn transconductor).
-   * - 37. ``cmfb_loop`` stands plain switches for the core, leaving out the trim slices'
-       current into ``vgnd``, which lowers the margin in the sampler.
+   * - 37. ``cmfb_loop`` has plain switches for the core, so omits trim slices' current
+       into ``vgnd``, which lowers the sampler's margin.
      - minor
-     - The netlist column says so.
-     - Sampler opened at ``vctl``, drawn core, commit 4d3770c: 58.1 deg at fast.
+     - The column says so.
+     - Sampler with extracted core, opamp and gm, opened at ``vctl`` (4d3770c): 58.1 deg at
+       fast.

@@ -128,9 +128,8 @@ measurement), so they do not include what the running rotation changes in the wi
 49.9 dB (`image_running_db_1ns`). The production trim, read at the outputs with rotation
 running (`make production`, extracted core and opamp, commit e50004a), takes a planted
 Q-phase change of +100 ps from 40.44 to 58.18 dB (code 5) and one of -100 ps from 44.27 to
-62.39 dB (code 10) at tt, and on commit 4d3770c, with the transconductor drawn too, it takes
-the die without mismatch at tt from 55.37 to 58.93 dB (code 7, Q-gain trim). With the
-previous opamp (commit e7fc5a3) it left the first two mismatch seeds at slow at 62.88 dB
+62.39 dB (code 10) at tt, and Q-gain trim gives its run on the die without mismatch. With
+the previous opamp (commit e7fc5a3) it left the first two mismatch seeds at slow at 62.88 dB
 (code 7, from 55.11) and 62.83 dB (code 8 kept), and that run was not repeated (design
 notes, production trim).
 
